@@ -1,0 +1,144 @@
+Input bank in BLE mode under 0 dBm at 2.45 GHz, capacitance shift and device stress
+.include ../top/lna_top.spice
+
+* Two copies in BLE mode, one driven with 0 dBm available and a reference with -20 dBm,
+* so that both readings go through the same transient and the same Fourier sums.
+vdd vdd 0 pwl(0 0 2u {vdd})
+xlarge in_large out_large band vdd 0 lna_top
+xsmall in_small out_small band vdd 0 lna_top
+rband band vdd 1k
+rload_large out_large 0 50
+rload_small out_small 0 50
+
+* 0 dBm available is 632.5 mV peak behind 50 ohm, started at 4 us once settled
+vtone_large tone_large 0 dc 0 sin(0 632.456m 2.45e9 4u)
+rsource_large tone_large in_large 50
+vtone_small tone_small 0 dc 0 sin(0 63.2456m 2.45e9 4u)
+rsource_small tone_small in_small 50
+
+.control
+set num_threads=1
+save v(xlarge.g) v(xlarge.s) v(xlarge.d) v(xlarge.icore) v(xlarge.xcore.dm)
++ v(xlarge.xbank_in.drain) v(xlarge.xbank_in.middle) v(xlarge.xbank_in.source)
++ v(xlarge.xbank_in.gate_upper) v(xlarge.xbank_in.gate_lower)
++ v(xlarge.xbank_load.drain) v(xlarge.xbank_load.middle) v(xlarge.xbank_load.source)
++ v(xlarge.xbank_load.gate_upper) v(xlarge.xbank_load.gate_lower)
++ v(xsmall.g) v(xsmall.s) v(xsmall.xbank_in.drain)
+tran 10p 4.0164u 0 1n uic
+
+* The bank current is the current of its top MIM, C (v(g) - v(drain)), so its capacitance
+* is C Re((v(g) - v(drain)) / (v(g) - v(s))) at the fundamental, and C cancels in the shift.
+let wave = 6.283185307 * 2.45e9 * (time - 4u)
+let top_large = v(xlarge.g) - v(xlarge.xbank_in.drain)
+let across_large = v(xlarge.g) - v(xlarge.s)
+let top_small = v(xsmall.g) - v(xsmall.xbank_in.drain)
+let across_small = v(xsmall.g) - v(xsmall.s)
+let top_large_i = top_large * sin(wave)
+let top_large_q = top_large * cos(wave)
+let across_large_i = across_large * sin(wave)
+let across_large_q = across_large * cos(wave)
+let top_small_i = top_small * sin(wave)
+let top_small_q = top_small * cos(wave)
+let across_small_i = across_small * sin(wave)
+let across_small_q = across_small * cos(wave)
+
+* periods 20 to 40 of the tone
+meas tran sum_top_large_i integ top_large_i from=4.0081633u to=4.0163265u
+meas tran sum_top_large_q integ top_large_q from=4.0081633u to=4.0163265u
+meas tran sum_across_large_i integ across_large_i from=4.0081633u to=4.0163265u
+meas tran sum_across_large_q integ across_large_q from=4.0081633u to=4.0163265u
+meas tran sum_top_small_i integ top_small_i from=4.0081633u to=4.0163265u
+meas tran sum_top_small_q integ top_small_q from=4.0081633u to=4.0163265u
+meas tran sum_across_small_i integ across_small_i from=4.0081633u to=4.0163265u
+meas tran sum_across_small_q integ across_small_q from=4.0081633u to=4.0163265u
+
+let share_large = (sum_top_large_i * sum_across_large_i + sum_top_large_q * sum_across_large_q)
++ / (sum_across_large_i^2 + sum_across_large_q^2)
+let share_small = (sum_top_small_i * sum_across_small_i + sum_top_small_q * sum_across_small_q)
++ / (sum_across_small_i^2 + sum_across_small_q^2)
+let shift_pct = 100 * abs(share_large / share_small - 1)
+let bank_swing_mv = 1000 * 2 * sqrt(sum_across_large_i^2 + sum_across_large_q^2) / 8.163265e-9
+print shift_pct bank_swing_mv
+
+* peak device voltages under the tone
+let in_upper_gs = v(xlarge.xbank_in.gate_upper) - v(xlarge.xbank_in.middle)
+let in_upper_gd = v(xlarge.xbank_in.gate_upper) - v(xlarge.xbank_in.drain)
+let in_upper_ds = v(xlarge.xbank_in.drain) - v(xlarge.xbank_in.middle)
+let in_lower_gs = v(xlarge.xbank_in.gate_lower) - v(xlarge.xbank_in.source)
+let in_lower_gd = v(xlarge.xbank_in.gate_lower) - v(xlarge.xbank_in.middle)
+let in_lower_ds = v(xlarge.xbank_in.middle) - v(xlarge.xbank_in.source)
+let load_upper_gs = v(xlarge.xbank_load.gate_upper) - v(xlarge.xbank_load.middle)
+let load_upper_gd = v(xlarge.xbank_load.gate_upper) - v(xlarge.xbank_load.drain)
+let load_upper_ds = v(xlarge.xbank_load.drain) - v(xlarge.xbank_load.middle)
+let load_lower_gs = v(xlarge.xbank_load.gate_lower) - v(xlarge.xbank_load.source)
+let load_lower_gd = v(xlarge.xbank_load.gate_lower) - v(xlarge.xbank_load.middle)
+let load_lower_ds = v(xlarge.xbank_load.middle) - v(xlarge.xbank_load.source)
+let m1_gs = v(xlarge.g) - v(xlarge.s)
+let m1_gd = v(xlarge.g) - v(xlarge.xcore.dm)
+let m1_ds = v(xlarge.xcore.dm) - v(xlarge.s)
+let m2_gs = v(xlarge.icore) - v(xlarge.xcore.dm)
+let m2_gd = v(xlarge.icore) - v(xlarge.d)
+let m2_ds = v(xlarge.d) - v(xlarge.xcore.dm)
+let in_upper_gs_abs = abs(in_upper_gs)
+let in_upper_gd_abs = abs(in_upper_gd)
+let in_upper_ds_abs = abs(in_upper_ds)
+let in_lower_gs_abs = abs(in_lower_gs)
+let in_lower_gd_abs = abs(in_lower_gd)
+let in_lower_ds_abs = abs(in_lower_ds)
+let load_upper_gs_abs = abs(load_upper_gs)
+let load_upper_gd_abs = abs(load_upper_gd)
+let load_upper_ds_abs = abs(load_upper_ds)
+let load_lower_gs_abs = abs(load_lower_gs)
+let load_lower_gd_abs = abs(load_lower_gd)
+let load_lower_ds_abs = abs(load_lower_ds)
+let m1_gs_abs = abs(m1_gs)
+let m1_gd_abs = abs(m1_gd)
+let m1_ds_abs = abs(m1_ds)
+let m2_gs_abs = abs(m2_gs)
+let m2_gd_abs = abs(m2_gd)
+let m2_ds_abs = abs(m2_ds)
+meas tran in_upper_gs_v max in_upper_gs_abs from=4u to=4.0164u
+meas tran in_upper_gd_v max in_upper_gd_abs from=4u to=4.0164u
+meas tran in_upper_ds_v max in_upper_ds_abs from=4u to=4.0164u
+meas tran in_lower_gs_v max in_lower_gs_abs from=4u to=4.0164u
+meas tran in_lower_gd_v max in_lower_gd_abs from=4u to=4.0164u
+meas tran in_lower_ds_v max in_lower_ds_abs from=4u to=4.0164u
+meas tran load_upper_gs_v max load_upper_gs_abs from=4u to=4.0164u
+meas tran load_upper_gd_v max load_upper_gd_abs from=4u to=4.0164u
+meas tran load_upper_ds_v max load_upper_ds_abs from=4u to=4.0164u
+meas tran load_lower_gs_v max load_lower_gs_abs from=4u to=4.0164u
+meas tran load_lower_gd_v max load_lower_gd_abs from=4u to=4.0164u
+meas tran load_lower_ds_v max load_lower_ds_abs from=4u to=4.0164u
+meas tran m1_gs_v max m1_gs_abs from=4u to=4.0164u
+meas tran m1_gd_v max m1_gd_abs from=4u to=4.0164u
+meas tran m1_ds_v max m1_ds_abs from=4u to=4.0164u
+meas tran m2_gs_v max m2_gs_abs from=4u to=4.0164u
+meas tran m2_gd_v max m2_gd_abs from=4u to=4.0164u
+meas tran m2_ds_v max m2_ds_abs from=4u to=4.0164u
+
+* worst of the banks and of the core, each against the 1.95 V to which the 1.8 V models hold
+let bank_stress = vector(12)
+let bank_stress[0] = in_upper_gs_v
+let bank_stress[1] = in_upper_gd_v
+let bank_stress[2] = in_upper_ds_v
+let bank_stress[3] = in_lower_gs_v
+let bank_stress[4] = in_lower_gd_v
+let bank_stress[5] = in_lower_ds_v
+let bank_stress[6] = load_upper_gs_v
+let bank_stress[7] = load_upper_gd_v
+let bank_stress[8] = load_upper_ds_v
+let bank_stress[9] = load_lower_gs_v
+let bank_stress[10] = load_lower_gd_v
+let bank_stress[11] = load_lower_ds_v
+let core_stress = vector(6)
+let core_stress[0] = m1_gs_v
+let core_stress[1] = m1_gd_v
+let core_stress[2] = m1_ds_v
+let core_stress[3] = m2_gs_v
+let core_stress[4] = m2_gd_v
+let core_stress[5] = m2_ds_v
+let bank_stress_max_v = vecmax(bank_stress)
+let core_stress_max_v = vecmax(core_stress)
+print bank_stress_max_v core_stress_max_v
+.endc
+.end

@@ -1,0 +1,50 @@
+Whole LNA from a supply ramp with a -40 dBm tone in each band
+.include ../top/lna_top.spice
+
+* one copy per band, BAND through 1 kohm
+vdd vdd 0 pwl(0 0 2u {vdd})
+xgnss in_gnss out_gnss band_gnss vdd 0 lna_top
+xble in_ble out_ble band_ble vdd 0 lna_top
+rband_gnss band_gnss 0 1k
+rband_ble band_ble vdd 1k
+rload_gnss out_gnss 0 50
+rload_ble out_ble 0 50
+
+* -40 dBm available is 6.325 mV peak behind 50 ohm, started at 4 us once settled
+vtone_gnss tone_gnss 0 dc 0 sin(0 6.3246m 1.575e9 4u)
+rsource_gnss tone_gnss in_gnss 50
+vtone_ble tone_ble 0 dc 0 sin(0 6.3246m 2.45e9 4u)
+rsource_ble tone_ble in_ble 50
+
+.control
+set num_threads=1
+* The step is left free before the tone and held to 10 ps under it.
+tran 10p 4.03u 0 1n uic
+
+* output before the tone, to show that nothing oscillates
+meas tran quiet_gnss_v pp v(out_gnss) from=3.9u to=4u
+meas tran quiet_ble_v pp v(out_ble) from=3.9u to=4u
+
+* fundamental of the last 20 periods of each tone
+let wave_gnss = 6.283185307 * 1.575e9 * (time - 4u)
+let wave_ble = 6.283185307 * 2.45e9 * (time - 4u)
+let in_phase_gnss = v(out_gnss) * sin(wave_gnss)
+let quadrature_gnss = v(out_gnss) * cos(wave_gnss)
+let in_phase_ble = v(out_ble) * sin(wave_ble)
+let quadrature_ble = v(out_ble) * cos(wave_ble)
+meas tran sum_i_gnss integ in_phase_gnss from=4.0146032u to=4.0273016u
+meas tran sum_q_gnss integ quadrature_gnss from=4.0146032u to=4.0273016u
+meas tran sum_i_ble integ in_phase_ble from=4.0216327u to=4.0297959u
+meas tran sum_q_ble integ quadrature_ble from=4.0216327u to=4.0297959u
+
+* power gain into 50 ohm against -40 dBm available
+let amplitude_gnss = 2 * sqrt(sum_i_gnss^2 + sum_q_gnss^2) / 12.698413e-9
+let amplitude_ble = 2 * sqrt(sum_i_ble^2 + sum_q_ble^2) / 8.163265e-9
+let gain_gnss_db = 10 * log10(amplitude_gnss^2 / 100 / 1e-7)
+let gain_ble_db = 10 * log10(amplitude_ble^2 / 100 / 1e-7)
+let gain_db = min(gain_gnss_db, gain_ble_db)
+let quiet_gnss_mv = 1000 * quiet_gnss_v
+let quiet_ble_mv = 1000 * quiet_ble_v
+print gain_gnss_db gain_ble_db gain_db quiet_gnss_mv quiet_ble_mv
+.endc
+.end

@@ -1,0 +1,33 @@
+Idle supply power of the whole LNA in both bands
+.include ../top/lna_top.spice
+
+* one copy per band, each on its own supply
+vdd_gnss vdd_gnss 0 pwl(0 0 2u {vdd})
+vdd_ble vdd_ble 0 pwl(0 0 2u {vdd})
+xgnss in_gnss out_gnss band_gnss vdd_gnss 0 lna_top
+xble in_ble out_ble band_ble vdd_ble 0 lna_top
+rband_gnss band_gnss 0 1k
+rband_ble band_ble vdd_ble 1k
+rsource_gnss in_gnss 0 50
+rsource_ble in_ble 0 50
+rload_gnss out_gnss 0 50
+rload_ble out_ble 0 50
+
+.control
+set num_threads=1
+tran 10n 10u 0 10n uic
+
+* average over the last microsecond, once settled
+meas tran ivdd_gnss avg i(vdd_gnss) from=9u to=10u
+meas tran ivdd_ble avg i(vdd_ble) from=9u to=10u
+let power_gnss = -v(vdd_gnss) * i(vdd_gnss)
+let power_ble = -v(vdd_ble) * i(vdd_ble)
+meas tran power_gnss_w avg power_gnss from=9u to=10u
+meas tran power_ble_w avg power_ble from=9u to=10u
+let power_gnss_mw = 1000 * power_gnss_w
+let power_ble_mw = 1000 * power_ble_w
+let total_mw = max(power_gnss_mw, power_ble_mw)
+let mode_difference_ua = 1e6 * abs(ivdd_gnss - ivdd_ble)
+print power_gnss_mw power_ble_mw total_mw mode_difference_ua
+.endc
+.end

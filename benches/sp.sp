@@ -1,0 +1,42 @@
+S-parameters of the whole LNA in both bands
+.include ../top/lna_top.spice
+
+* one copy of the LNA per band, ports 1 and 2 in GNSS, 3 and 4 in BLE
+vdd vdd 0 {vdd}
+xgnss in_gnss out_gnss band_gnss vdd 0 lna_top
+xble in_ble out_ble band_ble vdd 0 lna_top
+vband_gnss pin_gnss 0 0
+rband_gnss pin_gnss band_gnss 1k
+vband_ble pin_ble 0 {vdd}
+rband_ble pin_ble band_ble 1k
+vport1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
+vport2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
+vport3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
+vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
+
+.control
+set num_threads=1
+sp lin 401 1e9 3e9 0
+
+* gain at each centre
+let s21_gnss = db(s_2_1)
+let s21_ble = db(s_4_3)
+meas sp s21_gnss_db find s21_gnss at=1.575e9
+meas sp s21_ble_db find s21_ble at=2.45e9
+meas sp s21_gnss_ble_db find s21_gnss at=2.45e9
+meas sp s21_ble_gnss_db find s21_ble at=1.575e9
+let rej_gnss_db = s21_gnss_db - s21_gnss_ble_db
+let rej_ble_db = s21_ble_db - s21_ble_gnss_db
+print rej_gnss_db rej_ble_db
+
+* worst match across each band
+let s11_gnss = db(s_1_1)
+let s11_ble = db(s_3_3)
+meas sp s11_gnss_db max s11_gnss from=1.565e9 to=1.585e9
+meas sp s11_ble_db max s11_ble from=2.4e9 to=2.48e9
+
+* tuning, for the datasheet
+meas sp peak_gnss_db max s21_gnss
+meas sp peak_ble_db max s21_ble
+.endc
+.end

@@ -1,0 +1,36 @@
+* Bootstrapped switched capacitor bank on the input match
+
+.subckt bank_in top bot en vsd vdd vss
+
+* series MIMs, 1.18 pF each for about 0.6 pF on
+* Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
+* it does not add to the off capacitance.
+xctop drain top sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+
+* 180 um each for 11 ohm stack Ron at ss_hot, 24 fingers of 7.5 um
+xmupper drain gate_upper middle pwell sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24
++ ad=26.1 pd=187.0 as=28.28 ps=202.5
+xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24
++ ad=28.28 pd=202.5 as=26.1 ps=187.0
+
+* bootstrap, 64 fF sets the upper gate near the middle of its device swing (k under 0.5)
+xcf drain gate_upper sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
+* bias, 100 kohm on gates and stack, 200 kohm on the wells
+* Each gate has its own resistor so that it floats with its own device under a large swing.
+xrgateupper en gate_upper vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrgatelower en gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdrain vsd drain vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrpwell pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdeep vdd deep vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* well junctions of a 24 x 10 um p-well in a 28 x 14 um deep n-well
+* The kit gives the junction diode a series resistance of a few picohm at this area, which
+* leaves the p-well node without a usable DC solution, so we set rs_int to zero.
+xdpwell pwell deep sky130_fd_pr__diode_pw2nd_05v5 area=240 perim=68 rs_int=0
+xddeep vss deep sky130_fd_pr__model__parasitic__diode_ps2dn area=392 perim=84
+
+.ends bank_in

@@ -1,0 +1,36 @@
+* Bootstrapped switched capacitor bank on the load tank
+
+.subckt bank_load top bot en vsd vdd vss
+
+* series MIMs, two units of 1.18 pF each side for about 1.2 pF on
+* Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
+* it does not add to the off capacitance.
+xctop drain top sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 m=2
+xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 m=2
+
+* 400 um each for 5 ohm stack Ron at ss_hot, 50 fingers of 8 um
+xmupper drain gate_upper middle pwell sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=50
++ ad=58.0 pd=414.5 as=60.32 ps=431.1
+xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=50
++ ad=60.32 pd=431.1 as=58.0 ps=414.5
+
+* bootstrap, 133 fF sets the upper gate near the middle of its device swing (k under 0.5)
+xcf drain gate_upper sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* bias, 60 kohm on the stack so that the larger MIMs settle about as fast as in bank_in
+* Each gate has its own resistor so that it floats with its own device under a large swing.
+xrgateupper en gate_upper vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrgatelower en gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdrain vsd drain vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrpwell pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdeep vdd deep vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* well junctions of a 24 x 20 um p-well in a 28 x 24 um deep n-well
+* The kit gives the junction diode a series resistance of a few picohm at this area, which
+* leaves the p-well node without a usable DC solution, so we set rs_int to zero.
+xdpwell pwell deep sky130_fd_pr__diode_pw2nd_05v5 area=480 perim=88 rs_int=0
+xddeep vss deep sky130_fd_pr__model__parasitic__diode_ps2dn area=672 perim=104
+
+.ends bank_load

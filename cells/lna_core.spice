@@ -1,0 +1,35 @@
+* Inductively degenerated cascode core with its replica reference
+
+.subckt lna_core in g s d icore vdd vss
+
+* input DC block
+* 4 pF is 25 ohm at 1.575 GHz and is tuned out with Lg
+xcdc in g sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* gain device and cascode
+* 30 fingers of 5 um give gm near 30 mS at 2.5 mA (gm/Id about 12)
+xm1 dm g s vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* same fingers as M1 so the replica below tracks it one to one
+xm2 d icore dm vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+
+* fixed part of the input capacitance
+* sets the BLE resonance with Lg + Ls, together with Cgs and the off bank
+xcex g s sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* replica reference, one unit finger of M1 and of M2
+xmref x r vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcas r icore x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* A diode stack of Mref and the replica needs 1.81 V at ss_cold, so the cascode gate
+* is lifted from the reference gate by this resistor instead, leaving M1 about 0.35 V.
+xrshift icore r vss sky130_fd_pr__res_high_po w=0.69 l=10
+
+* gate feed and cascode decoupling
+* Rb with Cgs of M1 filters the reference noise, and 40 kohm adds little noise at the gate
+xrb r g vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcvcas icore vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* fixed part of the tank capacitance
+* puts the BLE resonance of Ld at 2.45 GHz with the off load bank
+xctank d vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+.ends lna_core
