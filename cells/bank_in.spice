@@ -2,17 +2,17 @@
 
 .subckt bank_in top bot en vsd vdd vss
 
-* series MIMs, 1.18 pF each for about 0.6 pF on
+* series MIMs, 1.8 pF each for about 0.9 pF on
 * Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
 * it does not add to the off capacitance.
-xctop drain top sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
-xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
+xctop drain top sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* 180 um each for 11 ohm stack Ron at ss_hot, 24 fingers of 7.5 um
-xmupper drain gate_upper middle pwell sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24
-+ ad=26.1 pd=187.0 as=28.28 ps=202.5
-xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=24
-+ ad=28.28 pd=202.5 as=26.1 ps=187.0
+* 300 um each for 7 ohm stack Ron at ss_hot, 40 fingers of 7.5 um
+xmupper drain gate_upper middle pwell sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40
++ ad=43.5 pd=311.6 as=45.68 ps=327.2
+xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=40
++ ad=45.68 pd=327.2 as=43.5 ps=311.6
 
 * bootstrap, 64 fF sets the upper gate near the middle of its device swing (k under 0.5)
 xcf drain gate_upper sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5

@@ -2,11 +2,11 @@
 
 .subckt bank_load top bot en vsd vdd vss
 
-* series MIMs, two units of 1.18 pF each side for about 1.2 pF on
+* series MIMs, two units of 0.92 pF each side for about 0.95 pF on
 * Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
 * it does not add to the off capacitance.
-xctop drain top sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 m=2
-xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1 m=2
+xctop drain top sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 m=2
+xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5 m=2
 
 * 400 um each for 5 ohm stack Ron at ss_hot, 50 fingers of 8 um
 xmupper drain gate_upper middle pwell sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=50
