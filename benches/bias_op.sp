@@ -7,10 +7,11 @@ vspan vdd_span 0 pwl(0 0 10u {vdd})
 * bias under test
 xbias icore ibuf vdd 0 bias
 
-* core reference stack, Mref under its replica cascode
+* the core itself as the icore load, on its own supply and with its source grounded in place of Ls
 vcore_sense icore core_top 0
-xcascode core_top core_top core_mid 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xref core_mid core_mid 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcore core_in core_gate 0 core_vdd core_top core_vdd 0 lna_core
+vcore_supply core_vdd 0 pwl(0 0 10u {vdd})
+rcore_in core_in 0 50
 
 * buffer sink diode
 vbuf_sense ibuf buf_diode 0

@@ -11,8 +11,8 @@ rload_gnss out_gnss 0 50
 rload_ble out_ble 0 50
 
 * -40 dBm available is 6.325 mV peak behind 50 ohm
-* The tone starts at 10 us because the band_ctrl divider needs about 8 us to settle both
-* banks at ss_hot, and 20 us gave the same gain within 0.02 dB.
+* The tone starts at 10 us because at 4 us the banks had not settled through the band_ctrl
+* divider (GNSS gain 2.3 dB low at ss_hot), and 20 us gave the same gain within 0.02 dB.
 vtone_gnss tone_gnss 0 dc 0 sin(0 6.3246m 1.575e9 10u)
 rsource_gnss tone_gnss in_gnss 50
 vtone_ble tone_ble 0 dc 0 sin(0 6.3246m 2.45e9 10u)

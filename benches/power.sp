@@ -18,16 +18,18 @@ set num_threads=1
 tran 10n 10u 0 10n uic
 
 * average over the last microsecond, once settled
-meas tran ivdd_gnss avg i(vdd_gnss) from=9u to=10u
-meas tran ivdd_ble avg i(vdd_ble) from=9u to=10u
-let power_gnss = -v(vdd_gnss) * i(vdd_gnss)
-let power_ble = -v(vdd_ble) * i(vdd_ble)
+let supply_gnss = -i(vdd_gnss)
+let supply_ble = -i(vdd_ble)
+let power_gnss = v(vdd_gnss) * supply_gnss
+let power_ble = v(vdd_ble) * supply_ble
+meas tran supply_gnss_a avg supply_gnss from=9u to=10u
+meas tran supply_ble_a avg supply_ble from=9u to=10u
 meas tran power_gnss_w avg power_gnss from=9u to=10u
 meas tran power_ble_w avg power_ble from=9u to=10u
 let power_gnss_mw = 1000 * power_gnss_w
 let power_ble_mw = 1000 * power_ble_w
 let total_mw = max(power_gnss_mw, power_ble_mw)
-let mode_difference_ua = 1e6 * abs(ivdd_gnss - ivdd_ble)
+let mode_difference_ua = 1e6 * abs(supply_gnss_a - supply_ble_a)
 print power_gnss_mw power_ble_mw total_mw mode_difference_ua
 .endc
 .end
