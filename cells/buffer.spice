@@ -3,7 +3,7 @@
 .subckt buffer in out ibuf vdd vss
 
 * follower
-* 20 fingers keep 1/gm near 40 ohm at 1.5 mA
+* 20 fingers give 1/gm near 47 ohm at 1.5 mA
 xmf vdd in src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * 1:30 sink mirror from ibuf

@@ -7,7 +7,7 @@
 xcdc in g sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * gain device and cascode
-* 30 fingers of 8 um give gm near 36 mS at 2.5 mA, for less drain noise at the input
+* 30 fingers of 8 um give 33 mS at 2.5 mA, for less drain noise at the input
 xm1 dm g s vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3
 * 30 fingers of 5 um, tracked one to one by the replica below
 xm2 d icore dm vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
@@ -20,7 +20,7 @@ xcex g s sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 xmref x r vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcas r icore x vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * A diode stack of Mref and the replica needs 1.81 V at ss_cold, so the cascode gate
-* is lifted from the reference gate by this resistor instead, leaving M1 about 0.35 V.
+* is lifted from the reference gate by this resistor instead, leaving M1 about 0.38 V.
 xrshift icore r vss sky130_fd_pr__res_high_po w=0.69 l=10
 
 * gate feed and cascode decoupling

@@ -42,14 +42,4 @@ proc bank_figures {folder} {
     return $figures
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "bank_ratio: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {bank_figures $env(SIGNOFF_DIR)} figures]} {
-    puts stderr "bank_ratio: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts "$name = [format %.6g $value]"
-}
+sparam::post bank_ratio bank_figures

@@ -244,3 +244,19 @@ proc sparam::covers {table low high} {
             not [format %g $low] to [format %g $high] Hz"
     }
 }
+
+# post-script entry: the figures of $SIGNOFF_DIR as name = value, or exit 1 with the reason
+proc sparam::post {script figures} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "$script: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {$figures $env(SIGNOFF_DIR)} found]} {
+        puts stderr "$script: $found"
+        exit 1
+    }
+    foreach {name value} $found {
+        puts "$name = [format %.6g $value]"
+    }
+}

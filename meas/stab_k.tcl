@@ -22,14 +22,4 @@ proc stab_figures {folder} {
     return $figures
 }
 
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "stab_k: SIGNOFF_DIR is not set"
-    exit 1
-}
-if {[catch {stab_figures $env(SIGNOFF_DIR)} figures]} {
-    puts stderr "stab_k: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts "$name = [format %.6g $value]"
-}
+sparam::post stab_k stab_figures

@@ -9,12 +9,15 @@ cpad_in rfin vss 100f
 cpad_out rfout vss 100f
 
 * input match and degeneration
+* 10 nH in all resonates the input at 2.45 GHz with the off bank and at 1.575 GHz with it on
 xlg rfin in coil l=9.3n
+* Ls sets the real part gm Ls / Ctot near 50 ohm in BLE
 xls s vss coil l=0.7n
 
 * core and its banks
 xcore in g s d icore vdd vss lna_core
 xbank_in g s en vsd vdd vss bank_in
+* 7 nH for a tank resistance near 860 ohm at 2.45 GHz
 xld vdd d coil l=7n
 xbank_load d vss en vsd vdd vss bank_load
 

@@ -75,7 +75,8 @@ verdict as its last line. Only SIGNOFF PASS is signed off. While items stand in
 
 The CPU time of one bench at tt, as `signoff sim` with its own start-up (about 1.7 s), was:
 sp 2.6 s, noise 2.3 s, stab 2.3 s, bank 2.2 s, power 2.9 s, startup 2.5 s, main 9.2 s and
-bankls 6.7 s.
+bankls 6.7 s. A whole CI run (`.ci/run` in a fresh clone, 8 cores) took 14 s, or 77 s of
+CPU.
 
 ## Files
 
