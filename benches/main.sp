@@ -18,7 +18,7 @@ rsource_gnss tone_gnss in_gnss 50
 vtone_ble tone_ble 0 dc 0 sin(0 6.3246m 2.45e9 10u)
 rsource_ble tone_ble in_ble 50
 
-* trtol=1 gave the same gain as a 50 ps step within 0.01 dB at a tenth of the time
+* trtol=1 gave the same gain as a 50 ps step within 0.01 dB in an eighth of the time
 .options trtol=1
 
 .control

@@ -11,7 +11,7 @@ cpad_out rfout vss 100f
 * input match and degeneration
 * 10 nH in all resonates the input at 2.45 GHz with the off bank and at 1.575 GHz with it on
 xlg rfin in coil l=9.3n
-* Ls sets the real part gm Ls / Ctot near 50 ohm in BLE
+* Ls sets the real part gm Ls / Ctot near 60 ohm in BLE
 xls s vss coil l=0.7n
 
 * core and its banks
