@@ -68,4 +68,4 @@ bench named in the last column, run with ``signoff sim signoff/lna.toml`` or ``m
      - medium
      - A 2 us ramp, the tone started once settled, 20 periods read, faults on short benches.
      - The CPU time of each bench at tt and of the whole CI run is in the README. The main
-       bench takes 8.9 s at tt with its tone at 10 us.
+       bench takes 9.2 s at tt with its tone at 10 us.

@@ -10,7 +10,7 @@ Mref diode-connected under a diode-connected replica of M2 put the icore node at
 tt and 1.81 V at ss_cold with 83 uA (scratch operating point, schematic), above the 1.71 V
 supply. One 5 um finger at 16.7 uA/um needs 0.77 to 0.85 V of VGS, not 0.6 V, and the
 replica adds body effect. The bias outputs then dropped out of saturation and icore read 26 to
-61 uA. We lift the replica gate from the reference gate with a res_high_po (xrshift) instead,
+61 uA at tt, ss_hot and ss_cold. We lift the replica gate from the reference gate with a res_high_po (xrshift) instead,
 so the icore node sits at 1.18 to 1.25 V and M1 keeps 0.38 V of VDS. M1 and Mref still share
 their VDS within 45 mV and the 1:30 ratio holds within 2.4 % (core_op).
 
@@ -72,5 +72,5 @@ With the tone at 4 us, GNSS gain read 1.0 dB under the sp bench at tt and 2.3 dB
 ss_hot, because the banks had not settled through the 90 kohm band_ctrl divider. A free time
 step with the default trtol added errors of up to 0.5 dB. The tone now starts at 10 us (20 us
 gave the same within 0.02 dB) and the deck sets trtol=1, which matched a 50 ps step within
-0.01 dB. BLE still reads 0.6 to 0.9 dB under sp because at 27 dB of gain the -40 dBm tone
+0.01 dB. BLE still reads 0.4 to 0.7 dB under sp because at 27 dB of gain the -40 dBm tone
 drives the follower close to its -12.5 dBm clipping level.

@@ -52,7 +52,7 @@ The open items are listed in `signoff/pending`. The review findings and the runs
 are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
 BLE has about 6 dB more gain than GNSS, so at 27 dB the -40 dBm tone of the main bench already
-drives the follower near its -12.5 dBm clipping level, and main reads about 0.6 dB under sp in
+drives the follower near its -12.5 dBm clipping level, and main reads 0.4 to 0.7 dB under sp in
 BLE.
 
 ## Commands
