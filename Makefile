@@ -3,14 +3,30 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 
-.PHONY: test check sim review clean
+.PHONY: test check layout sim review clean
 
-test: check
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/lna_core.gds build/layout/bank_in.gds build/layout/bank_load.gds
+
+test: check layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check:
 	tclsh tests/run.tcl
+
+# Magic runs each script in a folder of its own and writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	rm -rf build/layout/lna_core && mkdir -p build/layout/lna_core
+	cd build/layout/lna_core && $(MAGIC) ../../../layout/lna_core.tcl </dev/null
+	cp build/layout/lna_core/lna_core.gds $@
+
+build/layout/bank_%.gds: layout/bank.tcl
+	rm -rf build/layout/bank_$* && mkdir -p build/layout/bank_$*
+	cd build/layout/bank_$* && BANK=bank_$* $(MAGIC) ../../../layout/bank.tcl </dev/null
+	cp build/layout/bank_$*/bank_$*.gds $@
 
 # whole LNA at tt in both bands
 sim:

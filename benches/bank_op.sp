@@ -1,15 +1,16 @@
 Switched banks, bias of every stack node after a supply ramp from 0 V
+.include ../top/wells.spice
 
 .control
 set num_threads=1
 save v(vdd) v(xin_on.drain) v(xin_on.middle) v(xin_on.source) v(xin_on.gate_upper) v(xin_on.gate_lower)
-+ v(xin_on.pwell)
++ v(pwell1)
 + v(xin_off.drain) v(xin_off.middle) v(xin_off.source) v(xin_off.gate_upper) v(xin_off.gate_lower)
-+ v(xin_off.pwell)
++ v(pwell2)
 + v(xload_on.drain) v(xload_on.middle) v(xload_on.source) v(xload_on.gate_upper) v(xload_on.gate_lower)
-+ v(xload_on.pwell)
++ v(pwell3)
 + v(xload_off.drain) v(xload_off.middle) v(xload_off.source) v(xload_off.gate_upper) v(xload_off.gate_lower)
-+ v(xload_off.pwell)
++ v(pwell4)
 + i(vvsd1) i(vvsd2) i(vvsd3) i(vvsd4) i(ven1) i(ven2) i(ven3) i(ven4)
 tran 5n 4u 0 10n uic
 
@@ -19,25 +20,25 @@ meas tran in_on_middle_v find v(xin_on.middle) at=4u
 meas tran in_on_source_v find v(xin_on.source) at=4u
 meas tran in_on_gate_upper_v find v(xin_on.gate_upper) at=4u
 meas tran in_on_gate_lower_v find v(xin_on.gate_lower) at=4u
-meas tran in_on_pwell_v find v(xin_on.pwell) at=4u
+meas tran in_on_pwell_v find v(pwell1) at=4u
 meas tran in_off_drain_v find v(xin_off.drain) at=4u
 meas tran in_off_middle_v find v(xin_off.middle) at=4u
 meas tran in_off_source_v find v(xin_off.source) at=4u
 meas tran in_off_gate_upper_v find v(xin_off.gate_upper) at=4u
 meas tran in_off_gate_lower_v find v(xin_off.gate_lower) at=4u
-meas tran in_off_pwell_v find v(xin_off.pwell) at=4u
+meas tran in_off_pwell_v find v(pwell2) at=4u
 meas tran load_on_drain_v find v(xload_on.drain) at=4u
 meas tran load_on_middle_v find v(xload_on.middle) at=4u
 meas tran load_on_source_v find v(xload_on.source) at=4u
 meas tran load_on_gate_upper_v find v(xload_on.gate_upper) at=4u
 meas tran load_on_gate_lower_v find v(xload_on.gate_lower) at=4u
-meas tran load_on_pwell_v find v(xload_on.pwell) at=4u
+meas tran load_on_pwell_v find v(pwell3) at=4u
 meas tran load_off_drain_v find v(xload_off.drain) at=4u
 meas tran load_off_middle_v find v(xload_off.middle) at=4u
 meas tran load_off_source_v find v(xload_off.source) at=4u
 meas tran load_off_gate_upper_v find v(xload_off.gate_upper) at=4u
 meas tran load_off_gate_lower_v find v(xload_off.gate_lower) at=4u
-meas tran load_off_pwell_v find v(xload_off.pwell) at=4u
+meas tran load_off_pwell_v find v(pwell4) at=4u
 
 * current drawn through the bias network
 meas tran i_in_on_vsd find i(vvsd1) at=4u
@@ -112,14 +113,16 @@ rband1 0 band1 1k
 xctrl1 band1 en1c vsd1c vdd 0 band_ctrl
 ven1 en1c en1 0
 vvsd1 vsd1c vsd1 0
-xin_on top1 0 en1 vsd1 vdd 0 bank_in
+xin_on top1 0 en1 vsd1 vdd 0 pwell1 deep1 bank_in
+xwells1 pwell1 deep1 0 bank_in_wells
 rport1 top1 0 50
 
 rband2 vdd band2 1k
 xctrl2 band2 en2c vsd2c vdd 0 band_ctrl
 ven2 en2c en2 0
 vvsd2 vsd2c vsd2 0
-xin_off top2 0 en2 vsd2 vdd 0 bank_in
+xin_off top2 0 en2 vsd2 vdd 0 pwell2 deep2 bank_in
+xwells2 pwell2 deep2 0 bank_in_wells
 rport2 top2 0 50
 
 * load bank, GNSS and BLE
@@ -127,14 +130,16 @@ rband3 0 band3 1k
 xctrl3 band3 en3c vsd3c vdd 0 band_ctrl
 ven3 en3c en3 0
 vvsd3 vsd3c vsd3 0
-xload_on top3 0 en3 vsd3 vdd 0 bank_load
+xload_on top3 0 en3 vsd3 vdd 0 pwell3 deep3 bank_load
+xwells3 pwell3 deep3 0 bank_load_wells
 rport3 top3 0 50
 
 rband4 vdd band4 1k
 xctrl4 band4 en4c vsd4c vdd 0 band_ctrl
 ven4 en4c en4 0
 vvsd4 vsd4c vsd4 0
-xload_off top4 0 en4 vsd4 vdd 0 bank_load
+xload_off top4 0 en4 vsd4 vdd 0 pwell4 deep4 bank_load
+xwells4 pwell4 deep4 0 bank_load_wells
 rport4 top4 0 50
 
 .end

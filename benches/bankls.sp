@@ -1,11 +1,14 @@
 Input bank in BLE mode under 0 dBm at 2.45 GHz, capacitance shift and device stress
 .include ../top/lna_top.spice
+.include ../top/package.spice
 
 * Two copies in BLE mode, one driven with 0 dBm available and a reference with -20 dBm,
 * so that both readings go through the same transient and the same Fourier sums.
 vdd vdd 0 pwl(0 0 2u {vdd})
-xlarge in_large out_large band vdd 0 lna_top
-xsmall in_small out_small band vdd 0 lna_top
+xlarge in_large pin_large band vdd_large vss_large 0 lna_top
+xpackage_large vdd_large vss_large pin_large vdd out_large 0 package
+xsmall in_small pin_small band vdd_small vss_small 0 lna_top
+xpackage_small vdd_small vss_small pin_small vdd out_small 0 package
 rband band vdd 1k
 rload_large out_large 0 50
 rload_small out_small 0 50

@@ -9,7 +9,7 @@ xbias icore ibuf vdd 0 bias
 
 * the core itself as the icore load, on its own supply and with its source grounded in place of Ls
 vcore_sense icore core_top 0
-xcore core_in core_gate 0 core_vdd core_top core_vdd 0 lna_core
+xcore core_in core_gate 0 core_vdd core_top core_vdd lna_core
 vcore_supply core_vdd 0 pwl(0 0 10u {vdd})
 rcore_in core_in 0 50
 

@@ -1,9 +1,12 @@
 Core mirror ratio and drain voltages in both bands
 .include ../top/lna_top.spice
+.include ../top/package.spice
 
 vdd vdd 0 pwl(0 0 2u {vdd})
-xgnss in_gnss out_gnss band_gnss vdd 0 lna_top
-xble in_ble out_ble band_ble vdd 0 lna_top
+xgnss in_gnss pin_gnss band_gnss vdd_gnss vss_gnss 0 lna_top
+xpackage_gnss vdd_gnss vss_gnss pin_gnss vdd out_gnss 0 package
+xble in_ble pin_ble band_ble vdd_ble vss_ble 0 lna_top
+xpackage_ble vdd_ble vss_ble pin_ble vdd out_ble 0 package
 rband_gnss band_gnss 0 1k
 rband_ble band_ble vdd 1k
 rsource_gnss in_gnss 0 50

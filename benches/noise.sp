@@ -1,15 +1,18 @@
 Noise figure of the whole LNA in both bands
 .include ../top/lna_top.spice
+.include ../top/package.spice
 .options sparse
 
 * one copy of the LNA per band
 vdd vdd 0 {vdd}
-xgnss in_gnss out_gnss band_gnss vdd 0 lna_top
-xble in_ble out_ble band_ble vdd 0 lna_top
-vband_gnss pin_gnss 0 0
-rband_gnss pin_gnss band_gnss 1k
-vband_ble pin_ble 0 {vdd}
-rband_ble pin_ble band_ble 1k
+xgnss in_gnss pin_gnss band_gnss vdd_gnss vss_gnss 0 lna_top
+xpackage_gnss vdd_gnss vss_gnss pin_gnss vdd out_gnss 0 package
+xble in_ble pin_ble band_ble vdd_ble vss_ble 0 lna_top
+xpackage_ble vdd_ble vss_ble pin_ble vdd out_ble 0 package
+vband_gnss band_pin_gnss 0 0
+rband_gnss band_pin_gnss band_gnss 1k
+vband_ble band_pin_ble 0 {vdd}
+rband_ble band_pin_ble band_ble 1k
 
 * 50 ohm sources
 * They are noiseless and their 290 K noise is added below, because an instance temp=16.85

@@ -1,11 +1,13 @@
 Noise contributions in GNSS mode
 .include ../top/lna_top.spice
+.include ../top/package.spice
 .options sparse
 
 vdd vdd 0 {vdd}
-xgnss in_gnss out_gnss band_gnss vdd 0 lna_top
-vband_gnss pin_gnss 0 0
-rband_gnss pin_gnss band_gnss 1k
+xgnss in_gnss pin_gnss band_gnss vdd_gnss vss_gnss 0 lna_top
+xpackage_gnss vdd_gnss vss_gnss pin_gnss vdd out_gnss 0 package
+vband_gnss band_pin_gnss 0 0
+rband_gnss band_pin_gnss band_gnss 1k
 vsource_gnss src_gnss 0 dc 0 ac 1
 rsource_gnss src_gnss in_gnss 50 noisy=0
 rload_gnss out_gnss 0 50 noisy=0

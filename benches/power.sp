@@ -1,11 +1,14 @@
 Idle supply power of the whole LNA in both bands
 .include ../top/lna_top.spice
+.include ../top/package.spice
 
 * one copy per band, each on its own supply
 vdd_gnss vdd_gnss 0 pwl(0 0 2u {vdd})
 vdd_ble vdd_ble 0 pwl(0 0 2u {vdd})
-xgnss in_gnss out_gnss band_gnss vdd_gnss 0 lna_top
-xble in_ble out_ble band_ble vdd_ble 0 lna_top
+xgnss in_gnss pin_gnss band_gnss chip_vdd_gnss chip_vss_gnss 0 lna_top
+xpackage_gnss chip_vdd_gnss chip_vss_gnss pin_gnss vdd_gnss out_gnss 0 package
+xble in_ble pin_ble band_ble chip_vdd_ble chip_vss_ble 0 lna_top
+xpackage_ble chip_vdd_ble chip_vss_ble pin_ble vdd_ble out_ble 0 package
 rband_gnss band_gnss 0 1k
 rband_ble band_ble vdd_ble 1k
 rsource_gnss in_gnss 0 50

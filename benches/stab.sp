@@ -1,5 +1,6 @@
 Rollett K of the core two-port in both bands
 .include ../top/lna_top.spice
+.include ../top/package.spice
 
 * one copy per band, port 2 on the drain through the fixture's DC block
 vdd vdd 0 {vdd}

@@ -1,8 +1,10 @@
 Start-up of the bias and core from a supply ramp
 .include ../top/lna_top.spice
+.include ../top/package.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
-xlna rfin rfout band vdd 0 lna_top
+xlna rfin pin band chip_vdd chip_vss 0 lna_top
+xpackage chip_vdd chip_vss pin vdd rfout 0 package
 rband band 0 1k
 rsource rfin 0 50
 rload rfout 0 50

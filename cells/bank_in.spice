@@ -1,6 +1,6 @@
 * Bootstrapped switched capacitor bank on the input match
 
-.subckt bank_in top bot en vsd vdd vss
+.subckt bank_in top bot en vsd vdd vss pwell deep
 
 * series MIMs, 1.8 pF each for about 0.9 pF on
 * Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
@@ -26,11 +26,5 @@ xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrpwell pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdeep vdd deep vss sky130_fd_pr__res_high_po w=0.35 l=200
-
-* well junctions of a 24 x 10 um p-well in a 28 x 14 um deep n-well
-* The kit gives the junction diode a series resistance of a few picohm at this area, which
-* leaves the p-well node without a usable DC solution, so we set rs_int to zero.
-xdpwell pwell deep sky130_fd_pr__diode_pw2nd_05v5 area=240 perim=68 rs_int=0
-xddeep vss deep sky130_fd_pr__model__parasitic__diode_ps2dn area=392 perim=84
 
 .ends bank_in

@@ -1,6 +1,6 @@
 * Bootstrapped switched capacitor bank on the load tank
 
-.subckt bank_load top bot en vsd vdd vss
+.subckt bank_load top bot en vsd vdd vss pwell deep
 
 * series MIMs, two units of 0.92 pF each side for about 0.95 pF on
 * Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
@@ -26,11 +26,5 @@ xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrpwell pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdeep vdd deep vss sky130_fd_pr__res_high_po w=0.35 l=200
-
-* well junctions of a 24 x 20 um p-well in a 28 x 24 um deep n-well
-* The kit gives the junction diode a series resistance of a few picohm at this area, which
-* leaves the p-well node without a usable DC solution, so we set rs_int to zero.
-xdpwell pwell deep sky130_fd_pr__diode_pw2nd_05v5 area=480 perim=88 rs_int=0
-xddeep vss deep sky130_fd_pr__model__parasitic__diode_ps2dn area=672 perim=104
 
 .ends bank_load

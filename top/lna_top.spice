@@ -1,39 +1,43 @@
 * Dual-band LNA, the blocks with coils, decoupling and estimated pad and wire loads
 
 .include coil.spice
+.include wells.spice
 
-.subckt lna_top rfin rfout band vdd vss
-
-* RF pads
-cpad_in rfin vss 100f
-cpad_out rfout vss 100f
+.subckt lna_top rfin rfout band vdd vss vss_rf
 
 * input match and degeneration
 * 10 nH in all resonates the input at 2.45 GHz with the off bank and at 1.575 GHz with it on
 xlg rfin in coil l=9.3n
-* Ls sets the real part gm Ls / Ctot near 60 ohm in BLE
-xls s vss coil l=0.7n
+* Ls is the bond wire of vss_rf, so its chip end s is the input-side ground.
+xls s vss_rf coil l=0.7n
+cpad_in in s 100f
 
 * core and its banks
-xcore in g s d icore vdd vss lna_core
-xbank_in g s en vsd vdd vss bank_in
-* 7 nH for a tank resistance near 860 ohm at 2.45 GHz
+xcore in g s d icore vdd lna_core
+xbank_in g s en vsd vdd s pwell_in deep_in bank_in
+* The tank closes between d and vdd beside Ld, so its current crosses no pin.
 xld vdd d coil l=7n
-xbank_load d vss en vsd vdd vss bank_load
+xbank_load d vdd en vsd vdd vss pwell_load deep_load bank_load
+
+* well junctions of the banks
+xwells_in pwell_in deep_in s bank_in_wells
+xwells_load pwell_load deep_load vss bank_load_wells
 
 * output, bias and band control
 xbuffer d rfout ibuf vdd vss buffer
 xbias icore ibuf vdd vss bias
 xctrl band en vsd vdd vss band_ctrl
+cpad_out rfout vss 100f
 
-* decoupling, 4 x 6.25 pF
-xdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
-xdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
-xdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
-xdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=50 l=62.5
+* decoupling, half of it damped
+* The supply loop is both pins and this capacitance, so the damper is sized near
+* sqrt(2 Lpin / C) for 1 nH a pin.
+xdecouple vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xdecouple_damped vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xdamper damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=3
 
 * estimated routes between blocks
-cw_g g vss 20f
+cw_g g s 20f
 cw_s s vss 20f
 cw_d d vss 30f
 cw_icore icore vss 10f
