@@ -3,8 +3,8 @@
 .subckt bank_in top bot en vsd vdd vss pwell deep
 
 * series MIMs, 1.8 pF each for about 0.9 pF on
-* Top plates face the stack so that the bottom-plate parasitic lands on top and bot, where
-* it does not add to the off capacitance.
+* Top plates face the stack so that the larger bottom-plate parasitic lands on top and bot
+* as a fixed load in both states (bot is an AC ground at the top level), not on the stack.
 xctop drain top sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbot source bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
