@@ -3,8 +3,11 @@
 .subckt buffer in out ibuf vdd vss
 
 * follower
+* The gate resistor cancels the negative input resistance that the capacitive source load
+* gives the follower, which took the core two-port's K to 0.73 at 7.8 GHz (BLE, ff_cold).
+xrgate in gate vss sky130_fd_pr__res_high_po w=5.73 l=1.76
 * 20 fingers give 1/gm near 47 ohm at 1.5 mA
-xmf vdd in src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xmf vdd gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * 1:30 sink mirror from ibuf
 xmdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

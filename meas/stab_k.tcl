@@ -1,25 +1,40 @@
-# Least Rollett K and mu of the core two-port in each mode
+# Least Rollett K and mu in each mode over the package sweep: tclsh stab_k.tcl PH ...
 
 source [file join [file dirname [info script]] sparam.tcl]
 
+# Each pin inductance in pH has a table a mode. A tie keeps the lower inductance.
 proc stab_figures {folder} {
-    set least {}
-    foreach band {gnss ble} {
-        set table [sparam::read_table [file join $folder stab_$band.dat]]
-        sparam::covers $table 0.1e9 10e9
-        dict set least $band [sparam::least_stability $table]
+    global argv
+    if {[llength $argv] == 0} {
+        error "no pin inductances given"
     }
+    foreach pin $argv {
+        if {![string is double -strict $pin]} {
+            error "pin inductance '$pin' is not a number"
+        }
+    }
+
     set figures {}
+    set overall Inf
     foreach band {gnss ble} {
-        lappend figures kmin_$band [dict get $least $band kmin]
+        set kmin Inf
+        set mumin Inf
+        foreach pin $argv {
+            set table [sparam::read_table [file join $folder ${band}_${pin}ph.dat]]
+            sparam::covers $table 0.1e9 10e9
+            set least [sparam::least_stability $table]
+            if {[dict get $least kmin] < $kmin} {
+                set kmin [dict get $least kmin]
+                set frequency [dict get $least fkmin]
+                set worst_pin $pin
+            }
+            set mumin [expr {min($mumin, [dict get $least mumin])}]
+        }
+        lappend figures kmin_$band $kmin mumin_$band $mumin \
+            fkmin_${band}_ghz [expr {$frequency / 1e9}] lkmin_${band}_ph $worst_pin
+        set overall [expr {min($overall, $kmin)}]
     }
-    foreach band {gnss ble} {
-        lappend figures mumin_$band [dict get $least $band mumin]
-    }
-    foreach band {gnss ble} {
-        lappend figures fkmin_${band}_ghz [expr {[dict get $least $band fkmin] / 1e9}]
-    }
-    return $figures
+    lappend figures kmin $overall
 }
 
 sparam::post stab_k stab_figures

@@ -34,13 +34,13 @@ proc fails {body pattern} {
 }
 
 # Exit status and output of a post script run on a case folder
-proc post {script folder} {
+proc post {script folder args} {
     if {$folder eq ""} {
         unset -nocomplain ::env(SIGNOFF_DIR)
     } else {
         set ::env(SIGNOFF_DIR) [file join $::cases $folder]
     }
-    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] 2>@1} output options]
+    set status [catch {exec [info nameofexecutable] [file join $::root meas $script] {*}$args 2>@1} output options]
     unset -nocomplain ::env(SIGNOFF_DIR)
     if {$status == 0} {
         return [list 0 $output]
@@ -247,26 +247,45 @@ test "bank_ratio without SIGNOFF_DIR" {
 # stab post script
 
 test "stab_k figures" {
-    lassign [post stab_k.tcl stab] status output
+    lassign [post stab_k.tcl stab 0 1000] status output
     if {$status != 0} {
         error "exited $status: $output"
     }
     expect_figures $output [list \
-        kmin_gnss 0.51875 kmin_ble 1.25625 \
-        mumin_gnss [expr {0.75 / 1.275}] mumin_ble [expr {0.75 / 0.675}] \
-        fkmin_gnss_ghz 5.0 fkmin_ble_ghz 0.1] 1e-5
+        kmin_gnss 0.51875 mumin_gnss [expr {0.75 / 1.275}] fkmin_gnss_ghz 5.0 lkmin_gnss_ph 1000 \
+        kmin_ble 1.25625 mumin_ble [expr {0.75 / 0.675}] fkmin_ble_ghz 0.1 lkmin_ble_ph 0 \
+        kmin 0.51875] 1e-5
+}
+
+test "stab_k with the modes swapped" {
+    lassign [post stab_k.tcl stab_swapped 0 1000] status output
+    if {$status != 0} {
+        error "exited $status: $output"
+    }
+    expect_figures $output [list \
+        kmin_gnss 1.25625 mumin_gnss [expr {0.75 / 0.675}] fkmin_gnss_ghz 0.1 lkmin_gnss_ph 0 \
+        kmin_ble 0.51875 mumin_ble [expr {0.75 / 1.275}] fkmin_ble_ghz 5.0 lkmin_ble_ph 1000 \
+        kmin 0.51875] 1e-5
 }
 
 test "stab_k with a file missing" {
-    expect_failure [post stab_k.tcl stab_missing] {^stab_k: .*stab_ble.dat: file missing}
+    expect_failure [post stab_k.tcl stab_missing 0 1000] {^stab_k: .*ble_1000ph.dat: file missing}
 }
 
 test "stab_k with a short sweep" {
-    expect_failure [post stab_k.tcl stab_narrow] {^stab_k: .*stab_ble.dat: sweep runs from 1e\+08 to 5e\+09 Hz, not 1e\+08 to 1e\+10 Hz}
+    expect_failure [post stab_k.tcl stab_narrow 0 1000] {^stab_k: .*ble_0ph.dat: sweep runs from 1e\+08 to 5e\+09 Hz, not 1e\+08 to 1e\+10 Hz}
+}
+
+test "stab_k without pin inductances" {
+    expect_failure [post stab_k.tcl stab] {^stab_k: no pin inductances given}
+}
+
+test "stab_k with a garbled pin inductance" {
+    expect_failure [post stab_k.tcl stab 0 1nH] {^stab_k: pin inductance '1nH' is not a number}
 }
 
 test "stab_k without SIGNOFF_DIR" {
-    expect_failure [post stab_k.tcl ""] {^stab_k: SIGNOFF_DIR is not set}
+    expect_failure [post stab_k.tcl "" 0 1000] {^stab_k: SIGNOFF_DIR is not set}
 }
 
 puts "$passed passed, $failed failed"

@@ -130,14 +130,26 @@ proc cases::all {} {
     }
     dict set files series_z.dat [table {s_1_1 s_2_1 s_1_2 s_2_2} $rows]
 
-    # stab post script: least K at 5 GHz in GNSS mode, at 0.1 GHz in BLE mode
-    set gnss [sweep {0.1e9 pad 1.0e9 mild 1.575e9 pad 5.0e9 unstable 10.0e9 mild}]
-    set ble [sweep {0.1e9 mild 2.45e9 pad 10.0e9 pad}]
-    dict set files stab/stab_gnss.dat $gnss
-    dict set files stab/stab_ble.dat $ble
-    dict set files stab_missing/stab_gnss.dat $gnss
-    dict set files stab_narrow/stab_gnss.dat $gnss
-    dict set files stab_narrow/stab_ble.dat [sweep {0.1e9 mild 2.45e9 pad 5.0e9 pad}]
+    # stab post script over pin inductances of 0 and 1000 pH: in GNSS mode the least K is
+    # at 5 GHz and 1000 pH, in BLE mode at 0.1 GHz and 0 pH
+    set gnss_low [sweep {0.1e9 pad 1.0e9 mild 10.0e9 pad}]
+    set gnss_high [sweep {0.1e9 pad 5.0e9 unstable 10.0e9 mild}]
+    set ble_low [sweep {0.1e9 mild 2.45e9 pad 10.0e9 pad}]
+    set ble_high [sweep {0.1e9 pad 10.0e9 pad}]
+    foreach folder {stab stab_missing stab_narrow} {
+        dict set files $folder/gnss_0ph.dat $gnss_low
+        dict set files $folder/gnss_1000ph.dat $gnss_high
+        dict set files $folder/ble_0ph.dat $ble_low
+        dict set files $folder/ble_1000ph.dat $ble_high
+    }
+    dict unset files stab_missing/ble_1000ph.dat
+    dict set files stab_narrow/ble_0ph.dat [sweep {0.1e9 mild 2.45e9 pad 5.0e9 pad}]
+
+    # the same with the modes swapped, so the overall least comes from BLE
+    dict set files stab_swapped/gnss_0ph.dat $ble_low
+    dict set files stab_swapped/gnss_1000ph.dat $ble_high
+    dict set files stab_swapped/ble_0ph.dat $gnss_low
+    dict set files stab_swapped/ble_1000ph.dat $gnss_high
     return $files
 }
 
