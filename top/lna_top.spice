@@ -29,12 +29,12 @@ xbias icore ibuf vdd vss bias
 xctrl band en vsd vdd vss band_ctrl
 cpad_out rfout vss 100f
 
-* decoupling, half of it damped
+* decoupling, 21.6 pF with half of it damped
 * The supply loop is both pins and this capacitance, so the damper is sized near
-* sqrt(2 Lpin / C) for 1 nH a pin.
+* sqrt(2 Lpin / C) for 1 nH a pin. Each 0.5 um unit reads 101 ohm at tt with its contacts.
 xdecouple vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 xdecouple_damped vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdamper damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=3
+xdamper damp vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=8
 
 * estimated routes between blocks
 cw_g g s 20f
