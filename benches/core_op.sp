@@ -1,42 +1,32 @@
-Core mirror ratio and drain voltages in both bands
-.include ../top/lna_top.spice
-.include ../top/package.spice
+Core mirror ratio and drain voltages after a supply ramp
+.include ../top/coil.spice
 
-vdd vdd 0 pwl(0 0 2u {vdd})
-xgnss in_gnss pin_gnss band_gnss vdd_gnss vss_gnss 0 lna_top
-xpackage_gnss vdd_gnss vss_gnss pin_gnss vdd out_gnss 0 package
-xble in_ble pin_ble band_ble vdd_ble vss_ble 0 lna_top
-xpackage_ble vdd_ble vss_ble pin_ble vdd out_ble 0 package
-rband_gnss band_gnss 0 1k
-rband_ble band_ble vdd 1k
-rsource_gnss in_gnss 0 50
-rsource_ble in_ble 0 50
-rload_gnss out_gnss 0 50
-rload_ble out_ble 0 50
-
-.save @m.xgnss.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xgnss.xcore.xmref.msky130_fd_pr__nfet_01v8[id]
-.save @m.xble.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xble.xcore.xmref.msky130_fd_pr__nfet_01v8[id]
-.save xgnss.xcore.dm xgnss.xcore.x xgnss.s xble.xcore.dm xble.xcore.x xble.s
+* The bias feeds the core through a sense source, so the reference current is read without
+* naming a device, which an extracted core would not keep. The drain returns straight to
+* vdd, as Ld does at DC, through a second sense source that reads the current of M1.
+vsupply vdd 0 pwl(0 0 2u {vdd})
+xbias icore_bias ibuf vdd 0 bias
+vsense_reference icore_bias icore 0
+xcore in g s d icore vdd lna_core
+vsense_drain vdd d 0
+xls s 0 coil l=0.7n
+rsource in 0 50
+xbuffer d out ibuf vdd 0 buffer
+rload out 0 50
 
 .control
 set num_threads=1
+save i(vsense_reference) i(vsense_drain) v(xcore.dm) v(xcore.x) v(s)
 tran 20n 10u 0 20n uic
 
-* M1 against 30 unit fingers of Mref, once settled (the source of M1 sits within 2 mV of 0 V)
-meas tran m1_gnss_a find @m.xgnss.xcore.xm1.msky130_fd_pr__nfet_01v8[id] at=10u
-meas tran mref_gnss_a find @m.xgnss.xcore.xmref.msky130_fd_pr__nfet_01v8[id] at=10u
-meas tran m1_ble_a find @m.xble.xcore.xm1.msky130_fd_pr__nfet_01v8[id] at=10u
-meas tran mref_ble_a find @m.xble.xcore.xmref.msky130_fd_pr__nfet_01v8[id] at=10u
-meas tran vds_m1_gnss find v(xgnss.xcore.dm) at=10u
-meas tran vds_mref_gnss find v(xgnss.xcore.x) at=10u
-meas tran vds_m1_ble find v(xble.xcore.dm) at=10u
-meas tran vds_mref_ble find v(xble.xcore.x) at=10u
-let ratio_error_gnss_pct = 100 * (m1_gnss_a / (30 * mref_gnss_a) - 1)
-let ratio_error_ble_pct = 100 * (m1_ble_a / (30 * mref_ble_a) - 1)
-let m1_gnss_ma = 1000 * m1_gnss_a
-let m1_ble_ma = 1000 * m1_ble_a
-let mref_gnss_ua = 1e6 * mref_gnss_a
-let mref_ble_ua = 1e6 * mref_ble_a
-print m1_gnss_ma mref_gnss_ua ratio_error_gnss_pct m1_ble_ma mref_ble_ua ratio_error_ble_pct
+* M1 against 30 unit fingers of Mref, once settled
+meas tran m1_a find i(vsense_drain) at=10u
+meas tran mref_a find i(vsense_reference) at=10u
+meas tran vds_m1 find v(xcore.dm) at=10u
+meas tran vds_mref find v(xcore.x) at=10u
+let ratio_error_pct = 100 * (m1_a / (30 * mref_a) - 1)
+let m1_ma = 1000 * m1_a
+let mref_ua = 1e6 * mref_a
+print m1_ma mref_ua ratio_error_pct
 .endc
 .end
