@@ -3,24 +3,28 @@
 .subckt lna_core in g s d icore vdd
 
 * input DC block
-* 8 pF, because its series reactance raises the input capacitance that GNSS needs
-xcdc in g sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* Three 21.1 um units (2.7 pF) and not 8 pF, because each unit's bottom plate puts about
+* 9 fF on g, and the smaller block also matched both bands better.
+xcdc in g sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1 m=3
 
 * gain device and cascode
-* 30 fingers of 8 um give 33 mS at 2.5 mA, for less drain noise at the input
-xm1 dm g s s sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=30 ad=34.8 as=37.12 pd=248.7 ps=265.3
-* 30 fingers of 5 um, tracked one to one by the replica below
-xm2 d icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* 210 fingers of 1.15 um keep Cgs of the 240 um device and bring the gate poly to 1.3 ohm
+xm1 dm g s s sky130_fd_pr__nfet_01v8 w=241.5 l=0.15 nf=210 ad=36.43 as=38.86 pd=301.35 ps=321.44
+* 30 fingers of 5 um
+xm2 d icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=159.9 ps=170.56
 
-* fixed part of the input capacitance
-* sets the BLE resonance with Lg + Ls, together with Cgs and the off bank
-xcex g s sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+* No fixed Cex from g to s: the drawn gate network and the bottom plates of Cdc already add
+* more than its 44 fF.
 
-* replica reference, one unit finger of M1 and of M2
-xmref x r s s sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcas r icore x s sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* replica reference
+* seven unit fingers of M1 for the 1:30 mirror
+xmref x r s s sky130_fd_pr__nfet_01v8 w=8.05 l=0.15 nf=7 ad=1.518 as=1.518 pd=11.84 ps=11.84
+* Two unit fingers of M2 run the replica at half the current density of M2, which lowers
+* its VGS by as much as the high drain voltage of M2 lowers the VGS of M2. Mref then sits at
+* the VDS of M1.
+xmcas r icore x s sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.3 pd=10.66 ps=21.32
 * A diode stack of Mref and the replica needs 1.81 V at ss_cold, so the cascode gate
-* is lifted from the reference gate by this resistor instead, leaving M1 about 0.38 V.
+* is lifted from the reference gate by this resistor instead, leaving M1 about 0.5 V.
 xrshift icore r s sky130_fd_pr__res_high_po w=0.69 l=10
 
 * gate feed and cascode decoupling
@@ -29,8 +33,9 @@ xrb r g s sky130_fd_pr__res_high_po w=0.35 l=40
 xcvcas icore s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * fixed part of the tank capacitance
-* puts the BLE resonance of Ld at 2.45 GHz with the off load bank
+* sets the BLE resonance of Ld with the off load bank, sized after extraction because the
+* drawn cascode adds about 45 fF on d
 * It returns to vdd beside Ld, because on s its current would move the source of M1.
-xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 
 .ends lna_core

@@ -1,0 +1,346 @@
+# LNA core: M1 array with its replica, cascode, DC block, bias parts and fixed capacitors
+
+# capacitor sides in um, re-tuned after extraction
+# Cex is left out while its side is 0, because the drawn gate already brings more than it.
+set cex_side 0
+set ctank_side 10.3
+set cdc_side 21.1
+set cdc_columns 3
+set cdc_rows 1
+
+units microns
+snap internal
+drc off
+load lna_core
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+# Place a kit device with the origin of its cell at (x, y).
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    lassign [cellname list property [instance list celldef $name] FIXED_BBOX] left bottom
+    select cell $name
+    set dx [expr {$x + $left}]
+    set dy [expr {$y + $bottom}]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+
+# A gate contact joined up to m2, its m1 widened for the via enclosure
+proc gate_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# A source or drain column joined up to m2, its m1 widened to the via
+proc column_via {x y half} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - $half - 0.1}] [expr {$x + 0.13}] [expr {$y + $half + 0.1}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+}
+
+proc label_on {name layer x1 y1 x2 y2 {port 0}} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    label $name c $layer
+    if {$port} {port make}
+}
+
+set pitch 0.48
+
+# M1: 7 rows of 32 fingers, 30 active and a dummy at each end of a row
+set rows 7
+set row_pitch 2.24
+set pad 0.85
+place xm1 sky130_fd_pr__nfet_01v8 0 0 w 1.15 l 0.15 nf 32 m $rows guard 1 viagb 100
+proc m1_finger {k} {expr {-7.44 + 0.48 * $k}}
+proc m1_column {j} {expr {-7.68 + 0.48 * $j}}
+proc m1_row {r} {expr {-6.72 + 2.24 * $r}}
+set spine_in 8.6
+set spine_out 10.1
+set bus_bottom -8.6
+set bus_top -7.85
+
+# M1 source and drain columns
+# Odd columns and both outer columns are s and run down to the s bus. Even columns are dm
+# and run up into the cascode.
+set m2_y 12.0
+for {set j 0} {$j <= 32} {incr j} {
+    set x [m1_column $j]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [m1_row $r]
+        column_via $x $y 0.45
+    }
+    if {$j % 2 == 1 || $j == 0 || $j == 32} {
+        set top [expr {$j >= 31 ? 7.7 : 7.295}]
+        rect metal2 [expr {$x - 0.13}] $bus_bottom [expr {$x + 0.13}] $top
+    } else {
+        rect metal2 [expr {$x - 0.13}] [expr {[m1_row 0] - 0.5}] [expr {$x + 0.13}] [expr {$m2_y + 0.05}]
+    }
+}
+
+# M1 gate bars
+# The contacts alternate between the gaps of the rows, and every gap holds one dummy
+# contact at one end, so each bar is fed from its other end by a spine.
+set bottom_pad [expr {[m1_row 0] - $pad}]
+rect metal1 [expr {[m1_finger 2] - 0.145}] [expr {$bottom_pad - 0.115}] $spine_out [expr {$bottom_pad + 0.115}]
+gate_via [m1_finger 0] $bottom_pad
+rect metal2 [expr {[m1_column 0] - 0.13}] $bus_top [expr {[m1_column 1] + 0.13}] [expr {$bottom_pad + 0.13}]
+for {set r 0} {$r < $rows - 1} {incr r} {
+    set y [expr {[m1_row $r] + $row_pitch / 2}]
+    if {$r % 2 == 0} {
+        rect metal1 -$spine_out [expr {$y - 0.385}] [expr {[m1_finger 29] + 0.145}] [expr {$y + 0.385}]
+        set dummy 31
+    } else {
+        rect metal1 [expr {[m1_finger 2] - 0.145}] [expr {$y - 0.385}] $spine_out [expr {$y + 0.385}]
+        set dummy 0
+    }
+    set x [m1_finger $dummy]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.385}] [expr {$x + 0.145}] [expr {$y + 0.385}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    rect metal2 [expr {[m1_column $dummy] - 0.13}] [expr {$y - 0.3}] [expr {[m1_column [expr {$dummy + 1}]] + 0.13}] [expr {$y + 0.3}]
+}
+set top_pad [expr {[m1_row [expr {$rows - 1}]] + $pad}]
+rect metal1 -$spine_out [expr {$top_pad - 0.115}] [expr {[m1_finger 29] + 0.145}] [expr {$top_pad + 0.115}]
+gate_via [m1_finger 31] $top_pad
+rect metal2 [expr {[m1_column 31] - 0.13}] [expr {$top_pad - 0.13}] [expr {[m1_column 32] + 0.13}] [expr {$top_pad + 0.13}]
+
+# gate spines, m1 to m3, fed from below by the DC block
+foreach side {-1 1} {
+    set inner [expr {$side * $spine_in}]
+    set outer [expr {$side * $spine_out}]
+    rect metal1 $inner -7.7 $outer 7.7
+    rect via1 [expr {$side * ($spine_in + 0.1)}] -7.4 [expr {$side * ($spine_out - 0.1)}] 7.5
+    rect metal2 $inner -7.5 $outer 7.7
+    rect via2 [expr {$side * ($spine_in + 0.1)}] -7.3 [expr {$side * ($spine_out - 0.1)}] 7.5
+    rect metal3 $inner -13.6 $outer 7.7
+}
+
+# s bus along the bottom of the ring, wider under M1, reaching Cex, Mref, both resistors and Cvcas
+rect metal2 -18.5 $bus_bottom 32.0 $bus_top
+rect metal2 -8.2 [expr {$bus_bottom - 0.8}] 8.2 $bus_bottom
+rect via1 -8.0 -8.22 8.0 -7.94
+
+# M2: one row of 32 fingers of 5 um, 30 active, one pitch right of M1 on a ring of its own
+# The shift puts its odd columns (dm) over the drain columns of M1, so the dummies at both
+# ends sit on dm and not on the tank.
+place xm2 sky130_fd_pr__nfet_01v8 $pitch $m2_y w 5 l 0.15 nf 32 guard 1 viagl 100
+proc m2_finger {k} {expr {[m1_finger $k] + 0.48}}
+proc m2_column {j} {expr {[m1_column $j] + 0.48}}
+set m2_pad 2.775
+set rail_low 7.9
+set rail_high 8.5
+set rail_top_low [expr {$m2_y + 3.5}]
+set rail_top_high [expr {$m2_y + 4.0}]
+
+# dm strap between the arrays
+rect metal2 [expr {[m2_column 0] - 0.13}] $rail_low [expr {[m2_column 32] + 0.13}] 8.6
+
+# M2 columns: odd and outer ones are dm, even ones are d and run up to the d bus
+# The dm columns are taken from their lower half and the d columns from their upper half, so
+# that the m2 of the two nets does not run side by side across the fingers.
+set d_bus_low [expr {$m2_y + 4.4}]
+set d_bus_high [expr {$m2_y + 5.4}]
+for {set j 0} {$j <= 32} {incr j} {
+    set x [m2_column $j]
+    if {$j % 2 == 0 && $j > 0 && $j < 32} {
+        column_via $x [expr {$m2_y + 1.2}] 1.15
+        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 0.05}] [expr {$x + 0.13}] $d_bus_high
+    } else {
+        column_via $x [expr {$m2_y - 1.2}] 1.15
+        if {$j == 0 || $j >= 31} {
+            rect metal2 [expr {$x - 0.13}] $rail_low [expr {$x + 0.13}] [expr {$m2_y + ($j == 0 ? 0.05 : $m2_pad + 0.13)}]
+        }
+    }
+}
+rect metal2 [expr {[m2_column 2] - 0.13}] $d_bus_low [expr {[m2_column 30] + 0.13}] $d_bus_high
+
+# M2 ring to s, down to the outer column of M1
+rect metal1 -7.95 [expr {$m2_y - 3.0}] -7.6 [expr {$m2_y - 2.4}]
+rect via1 -7.9 [expr {$m2_y - 2.95}] -7.64 [expr {$m2_y - 2.45}]
+rect metal2 [expr {[m1_column 0] - 0.13}] 7.2 -7.6 [expr {$m2_y - 2.4}]
+
+# cascode gate rails (icore), outside the ring of M2 and on to Mcas
+rect metal1 -9.6 $rail_low 12.1 $rail_high
+rect metal1 -9.6 $rail_top_low 20.3 $rail_top_high
+rect metal1 -9.6 $rail_low -9.0 $rail_top_high
+rect metal1 11.6 $rail_low 12.1 $rail_top_high
+for {set k 2} {$k <= 30} {incr k 2} {
+    set x [m2_finger $k]
+    rect metal1 [expr {$x - 0.145}] $rail_high [expr {$x + 0.145}] [expr {$m2_y - $m2_pad + 0.05}]
+}
+for {set k 1} {$k <= 29} {incr k 2} {
+    set x [m2_finger $k]
+    rect metal1 [expr {$x - 0.145}] [expr {$m2_y + $m2_pad - 0.05}] [expr {$x + 0.145}] $rail_top_low
+}
+
+# M2 dummies, tied to dm
+gate_via [m2_finger 0] [expr {$m2_y - $m2_pad}]
+rect metal2 [expr {[m2_column 0] - 0.13}] $rail_low [expr {[m2_column 1] + 0.13}] [expr {$m2_y - $m2_pad + 0.13}]
+gate_via [m2_finger 31] [expr {$m2_y + $m2_pad}]
+rect metal2 [expr {[m2_column 31] - 0.13}] [expr {$m2_y + $m2_pad - 0.13}] [expr {[m2_column 32] + 0.13}] [expr {$m2_y + $m2_pad + 0.13}]
+
+# Mcas: two fingers of M2's unit between dummies, its ring shared with M2's
+set mcas_x 10.26
+place xmcas sky130_fd_pr__nfet_01v8 $mcas_x $m2_y w 5 l 0.15 nf 4 guard 1
+proc mcas_finger {k} {expr {$::mcas_x - 0.72 + 0.48 * $k}}
+proc mcas_column {j} {expr {$::mcas_x - 0.96 + 0.48 * $j}}
+for {set j 0} {$j <= 4} {incr j} {
+    set x [mcas_column $j]
+    column_via $x $m2_y 2.35
+    if {$j == 2} {
+        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 2.45}] [expr {$x + 0.13}] [expr {$d_bus_low + 0.5}]
+    } else {
+        rect metal2 [expr {$x - 0.13}] $rail_low [expr {$x + 0.13}] [expr {$m2_y + ($j < 2 ? 2.45 : $m2_pad + 0.13)}]
+    }
+}
+rect metal1 [expr {[mcas_finger 2] - 0.145}] $rail_high [expr {[mcas_finger 2] + 0.145}] [expr {$m2_y - $m2_pad + 0.05}]
+rect metal1 [expr {[mcas_finger 1] - 0.145}] [expr {$m2_y + $m2_pad - 0.05}] [expr {[mcas_finger 1] + 0.145}] $rail_top_low
+gate_via [mcas_finger 0] [expr {$m2_y - $m2_pad}]
+rect metal2 [expr {[mcas_column 0] - 0.13}] $rail_low [expr {[mcas_column 1] + 0.13}] [expr {$m2_y - $m2_pad + 0.13}]
+gate_via [mcas_finger 3] [expr {$m2_y + $m2_pad}]
+rect metal2 [expr {[mcas_column 3] - 0.13}] [expr {$m2_y + $m2_pad - 0.13}] [expr {[mcas_column 4] + 0.13}] [expr {$m2_y + $m2_pad + 0.13}]
+
+# x from Mcas down to Mref
+rect metal2 [expr {[mcas_column 0] - 0.13}] $rail_low [expr {[mcas_column 4] + 0.13}] 8.3
+rect metal2 [expr {[mcas_column 4] - 0.13}] 1.8 [expr {[mcas_column 4] + 0.13}] $rail_low
+
+# r from the drain of Mcas across to the r bus
+set r_bus_low 17.2
+set r_bus_high 17.7
+rect metal2 [expr {[mcas_column 2] - 0.13}] $d_bus_low $r_bus_high [expr {$d_bus_low + 0.5}]
+rect metal2 $r_bus_low -1.6 $r_bus_high 32.5
+
+# Mref: seven unit fingers of M1 between dummies, beside the middle row of M1
+set mref_x 13.6
+place xmref sky130_fd_pr__nfet_01v8 $mref_x 0 w 1.15 l 0.15 nf 9 guard 1 viagl 100
+proc mref_finger {k} {expr {$::mref_x - 1.92 + 0.48 * $k}}
+proc mref_column {j} {expr {$::mref_x - 2.16 + 0.48 * $j}}
+for {set j 0} {$j <= 9} {incr j} {
+    set x [mref_column $j]
+    column_via $x 0 0.45
+    if {$j == 0} {
+        rect metal2 [expr {$x - 0.13}] $bus_bottom [expr {$x + 0.13}] 0.55
+    } elseif {$j in {1 3 5 7}} {
+        rect metal2 [expr {$x - 0.13}] -2.4 [expr {$x + 0.13}] 0.55
+    } else {
+        rect metal2 [expr {$x - 0.13}] [expr {$j >= 8 ? -0.98 : -0.55}] [expr {$x + 0.13}] 2.3
+    }
+}
+rect metal2 [expr {[mref_column 0] - 0.13}] -2.4 20.3 -1.9
+rect metal2 [expr {[mcas_column 4] - 0.13}] 1.8 [expr {[mref_column 9] + 0.13}] 2.3
+
+# Mref gate (r): contacts on top joined by a bar, below by a rail that passes the dummies
+rect metal1 [expr {[mref_finger 1] - 0.145}] [expr {$pad - 0.115}] $r_bus_high [expr {$pad + 0.115}]
+rect metal1 [expr {[mref_finger 2] - 0.3}] -1.6 $r_bus_high -1.15
+for {set k 2} {$k <= 6} {incr k 2} {
+    set x [mref_finger $k]
+    rect metal1 [expr {$x - 0.145}] -1.15 [expr {$x + 0.145}] [expr {-$pad + 0.05}]
+}
+rect metal1 16.6 -1.6 $r_bus_high [expr {$pad + 0.115}]
+rect via1 [expr {$r_bus_low + 0.05}] -1.2 [expr {$r_bus_high - 0.05}] 0.6
+
+# Mref dummies: the left one on s, the right one on x
+gate_via [mref_finger 0] -$pad
+rect metal2 [expr {[mref_column 0] - 0.13}] [expr {-$pad - 0.13}] [expr {[mref_column 1] + 0.13}] [expr {-$pad + 0.13}]
+gate_via [mref_finger 8] -$pad
+rect metal2 [expr {[mref_column 8] - 0.13}] [expr {-$pad - 0.13}] [expr {[mref_column 9] + 0.13}] [expr {-$pad + 0.13}]
+
+# Mref ring to s
+rect via1 10.74 -0.6 11.0 0.6
+rect metal2 10.74 -0.98 [expr {[mref_column 0] + 0.13}] 0.65
+
+# Rshift from icore down to r
+place xrshift sky130_fd_pr__res_high_po_0p69 20.0 9.0 l 10 guard 1 viagb 100
+rect metal1 $r_bus_low 2.5 20.295 3.5
+rect via1 [expr {$r_bus_low + 0.05}] 2.6 [expr {$r_bus_high - 0.05}] 3.4
+rect metal1 19.5 1.225 20.5 1.485
+rect via1 19.7 1.225 20.3 1.485
+rect metal2 19.7 -2.4 20.3 1.55
+
+# Rb from r down to g
+place xrb sky130_fd_pr__res_high_po_0p35 23.5 11.0 l 40 guard 1 viagr 100
+rect metal1 $r_bus_low 31.5 23.625 32.5
+rect via1 [expr {$r_bus_low + 0.05}] 31.6 [expr {$r_bus_high - 0.05}] 32.4
+rect via1 23.37 -10.9 23.63 -10.5
+rect metal2 23.3 -10.95 23.7 -9.15
+rect via2 23.3 -9.6 23.7 -9.2
+rect metal3 $spine_in -10.8 23.7 -9.2
+rect via1 24.11 -8.5 24.37 -7.95
+
+# Cvcas from icore to s
+set cvcas_x 43.5
+place xcvcas sky130_fd_pr__cap_mim_m3_1 $cvcas_x 8.0 w 30 l 30
+rect via1 19.72 14.0 20.28 14.4
+rect metal2 19.7 13.95 20.3 15.3
+rect via2 19.75 14.8 20.25 15.2
+rect metal3 19.7 14.7 21.5 16.2
+rect via3 20.9 15.5 21.4 16.1
+rect metal4 20.8 15.4 [expr {$cvcas_x - 15.0}] 16.5
+rect metal3 [expr {$cvcas_x - 15.93}] $bus_bottom [expr {$cvcas_x - 11.5}] -7.0
+rect via2 [expr {$cvcas_x - 15.8}] -8.5 [expr {$cvcas_x - 11.7}] -7.95
+
+# Ctank from d to vdd, above the d bus
+set ctank_y [expr {$d_bus_high + 1.6 + $ctank_side / 2.0 + 0.2}]
+place xctank sky130_fd_pr__cap_mim_m3_1 0.5 $ctank_y w $ctank_side l $ctank_side
+rect via2 -4.0 [expr {$d_bus_low + 0.1}] -3.0 [expr {$d_bus_high - 0.1}]
+rect metal3 -4.1 $d_bus_low 1.6 [expr {$d_bus_high + 0.2}]
+rect via3 0.6 [expr {$d_bus_low + 0.3}] 1.5 [expr {$d_bus_high + 0.1}]
+rect metal4 0.5 [expr {$d_bus_low + 0.2}] 1.6 [expr {$ctank_y - $ctank_side / 2.0 + 0.3}]
+
+# Cex from g to s, below the left end of the s bus
+set cex_x -15.5
+set cex_y -9.5
+set cex_half [expr {$cex_side / 2.0 + 0.93}]
+if {$cex_side > 0} {
+    place xcex sky130_fd_pr__cap_mim_m3_1 $cex_x $cex_y w $cex_side l $cex_side
+    rect via2 [expr {$cex_x + $cex_half - 1.4}] -8.5 [expr {$cex_x + $cex_half - 0.8}] -7.95
+    rect metal4 [expr {$cex_x - $cex_half + 1.3}] [expr {$cex_y + $cex_side / 2.0 - 0.5}] [expr {$cex_x - 0.5}] -5.0
+    rect metal4 [expr {$cex_x - $cex_half + 1.3}] -6.0 -8.7 -5.0
+    rect via3 -9.9 -5.9 -8.8 -5.1
+}
+
+# Cdc: an array of units under M1, bottom plates (g) on one m3 sheet
+# The top plates (in) are joined down each column across the row gaps and by an m4 bus
+# under the array, because the bottom-plate contacts of each unit block m4 between columns.
+set cdc_half_x [expr {$cdc_side / 2.0 + 0.93}]
+set cdc_half_y [expr {$cdc_side / 2.0 + 0.2}]
+set cdc_dx [expr {2 * $cdc_half_x + 1.2}]
+set cdc_dy [expr {2 * $cdc_half_y + 1.2}]
+set cdc_top -13.5
+set unit 0
+for {set row 0} {$row < $cdc_rows} {incr row} {
+    for {set column 0} {$column < $cdc_columns} {incr column} {
+        set x [expr {($column - ($cdc_columns - 1) / 2.0) * $cdc_dx}]
+        set y [expr {$cdc_top - $cdc_half_y - $row * $cdc_dy}]
+        place xcdc$unit sky130_fd_pr__cap_mim_m3_1 $x $y w $cdc_side l $cdc_side
+        set left [expr {$x - $cdc_half_x + 0.5}]
+        set right [expr {$x - $cdc_half_x + $cdc_side - 0.5}]
+        rect metal4 $left [expr {$y - $cdc_half_y - 1.65}] $right [expr {$y - $cdc_half_y + 0.45}]
+        incr unit
+    }
+}
+set cdc_left [expr {-($cdc_columns - 1) / 2.0 * $cdc_dx - $cdc_half_x}]
+set cdc_bottom [expr {$cdc_top - $cdc_rows * $cdc_dy + 1.2}]
+rect metal3 $cdc_left $cdc_bottom [expr {-$cdc_left}] $cdc_top
+rect metal4 $cdc_left [expr {$cdc_bottom - 2.8}] [expr {-$cdc_left}] [expr {$cdc_bottom - 0.4}]
+
+# ports and probed inner nets
+label_on in metal4 -1.0 [expr {$cdc_bottom - 2.0}] 1.0 [expr {$cdc_bottom - 1.0}] 1
+label_on g metal3 [expr {-$spine_out}] -12.0 [expr {-$spine_in}] -11.0 1
+label_on s metal2 -6.0 $bus_bottom -5.0 $bus_top 1
+label_on d metal2 -1.0 $d_bus_low 0.0 $d_bus_high 1
+label_on icore metal1 -9.6 10.0 -9.0 11.0 1
+label_on vdd metal3 2.0 [expr {$ctank_y - 1.0}] 3.0 $ctank_y 1
+label_on dm metal2 -4.0 $rail_low -3.0 8.6
+label_on x metal2 13.0 1.8 14.0 2.3
+label_on r metal2 $r_bus_low 20.0 $r_bus_high 21.0
+
+select top cell
+drc on
+save lna_core
+gds write lna_core
+quit -noprompt
