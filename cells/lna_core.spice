@@ -17,8 +17,10 @@ xm2 d icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=
 * more than its 44 fF.
 
 * replica reference
-* seven unit fingers of M1 for the 1:30 mirror
-xmref x r s s sky130_fd_pr__nfet_01v8 w=8.05 l=0.15 nf=7 ad=1.518 as=1.518 pd=11.84 ps=11.84
+* five unit fingers of M1 for the 1:42 mirror
+xmref x r s s sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 nf=5 ad=1.139 as=1.139 pd=8.88 ps=8.88
+* The two dummies beside Mref sit between its drain and source, so they are held off on s.
+xmrefdummy x s s s sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 nf=2 ad=0.3795 as=0.3795 pd=2.96 ps=2.96
 * Two unit fingers of M2 run the replica at half the current density of M2, which lowers
 * its VGS by as much as the high drain voltage of M2 lowers the VGS of M2. Mref then sits at
 * the VDS of M1.

@@ -214,7 +214,7 @@ set r_bus_high 17.7
 rect metal2 [expr {[mcas_column 2] - 0.13}] $d_bus_low $r_bus_high [expr {$d_bus_low + 0.5}]
 rect metal2 $r_bus_low -1.6 $r_bus_high 32.5
 
-# Mref: seven unit fingers of M1 between dummies, beside the middle row of M1
+# Mref: five unit fingers of M1 in the middle of a 9-finger array, beside the middle row of M1
 set mref_x 13.6
 place xmref sky130_fd_pr__nfet_01v8 $mref_x 0 w 1.15 l 0.15 nf 9 guard 1 viagl 100
 proc mref_finger {k} {expr {$::mref_x - 1.92 + 0.48 * $k}}
@@ -233,21 +233,32 @@ for {set j 0} {$j <= 9} {incr j} {
 rect metal2 [expr {[mref_column 0] - 0.13}] -2.4 20.3 -1.9
 rect metal2 [expr {[mcas_column 4] - 0.13}] 1.8 [expr {[mref_column 9] + 0.13}] 2.3
 
-# Mref gate (r): contacts on top joined by a bar, below by a rail that passes the dummies
-rect metal1 [expr {[mref_finger 1] - 0.145}] [expr {$pad - 0.115}] $r_bus_high [expr {$pad + 0.115}]
+# Mref gate (r), fingers 2 to 6
+# The top bar of fingers 3 and 5 climbs over the top contact of dummy 7 on its way to the r bus.
+set mref_over 1.3
+rect metal1 [expr {[mref_finger 3] - 0.145}] [expr {$pad - 0.115}] [expr {[mref_finger 5] + 0.145}] [expr {$pad + 0.115}]
+rect metal1 [expr {[mref_finger 5] - 0.145}] [expr {$pad - 0.115}] [expr {[mref_finger 5] + 0.145}] [expr {$mref_over + 0.3}]
+rect metal1 [expr {[mref_finger 5] - 0.145}] $mref_over $r_bus_high [expr {$mref_over + 0.3}]
 rect metal1 [expr {[mref_finger 2] - 0.3}] -1.6 $r_bus_high -1.15
 for {set k 2} {$k <= 6} {incr k 2} {
     set x [mref_finger $k]
     rect metal1 [expr {$x - 0.145}] -1.15 [expr {$x + 0.145}] [expr {-$pad + 0.05}]
 }
-rect metal1 16.6 -1.6 $r_bus_high [expr {$pad + 0.115}]
+rect metal1 16.6 -1.6 $r_bus_high [expr {$mref_over + 0.3}]
 rect via1 [expr {$r_bus_low + 0.05}] -1.2 [expr {$r_bus_high - 0.05}] 0.6
 
-# Mref dummies: the left one on s, the right one on x
+# Mref dummies
+# Fingers 0 (on s) and 8 (on x) are shorted. Fingers 1 and 7 lie between s and x, so their
+# gates go to s on m1 from the source column beside them and they stay off.
 gate_via [mref_finger 0] -$pad
 rect metal2 [expr {[mref_column 0] - 0.13}] [expr {-$pad - 0.13}] [expr {[mref_column 1] + 0.13}] [expr {-$pad + 0.13}]
 gate_via [mref_finger 8] -$pad
 rect metal2 [expr {[mref_column 8] - 0.13}] [expr {-$pad - 0.13}] [expr {[mref_column 9] + 0.13}] [expr {-$pad + 0.13}]
+foreach k {1 7} {
+    set x [mref_column $k]
+    rect metal1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$pad + 0.115}]
+    rect metal1 [expr {$x - 0.13}] [expr {$pad - 0.115}] [expr {[mref_finger $k] + 0.145}] [expr {$pad + 0.115}]
+}
 
 # Mref ring to s
 rect via1 10.74 -0.6 11.0 0.6
