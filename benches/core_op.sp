@@ -19,12 +19,12 @@ set num_threads=1
 save i(vsense_reference) i(vsense_drain) v(xcore.dm) v(xcore.x) v(s)
 tran 20n 10u 0 20n uic
 
-* M1 against 30 unit fingers of Mref, once settled
+* M1 against 42 unit fingers of Mref, once settled
 meas tran m1_a find i(vsense_drain) at=10u
 meas tran mref_a find i(vsense_reference) at=10u
 meas tran vds_m1 find v(xcore.dm) at=10u
 meas tran vds_mref find v(xcore.x) at=10u
-let ratio_error_pct = 100 * (m1_a / (30 * mref_a) - 1)
+let ratio_error_pct = 100 * (m1_a / (42 * mref_a) - 1)
 let m1_ma = 1000 * m1_a
 let mref_ua = 1e6 * mref_a
 print m1_ma mref_ua ratio_error_pct

@@ -15,8 +15,9 @@ xmn2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16
 xrs vr vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 
 * outputs
-* Seven units for 117 uA, or 3.5 mA in M1, because the GNSS noise figure at ss_hot read
-* 5.06 dB with 2.5 mA once the package and the split grounds were in place.
+* Seven units for 117 uA, or 4.7 mA in M1 through the 1:42 replica, because the GNSS noise
+* figure at ss_hot read 5.06 dB with 2.5 mA once the package and the split grounds were in
+* place. More units here run out of compliance at ss_hot, so the ratio carries the rest.
 * L = 4 um holds the current within 5 % down to 0.4 V of VSD.
 xmcore icore vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=14 ad=24.36 as=27.84 pd=172.06 ps=196.64
 * three units for 50 uA

@@ -3,9 +3,9 @@
 # capacitor sides in um, re-tuned after extraction
 # Cex is left out while its side is 0, because the drawn gate already brings more than it.
 set cex_side 0
-set ctank_side 10.3
+set ctank_side 9.4
 set cdc_side 21.1
-set cdc_columns 3
+set cdc_columns 4
 set cdc_rows 1
 
 units microns

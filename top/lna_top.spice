@@ -6,10 +6,12 @@
 .subckt lna_top rfin rfout band vdd vss vss_rf
 
 * input match and degeneration
-* 10 nH in all resonates the input at 2.45 GHz with the off bank and at 1.575 GHz with it on
-xlg rfin in coil l=9.3n
-* Ls is the bond wire of vss_rf, so its chip end s is the input-side ground.
-xls s vss_rf coil l=0.7n
+* Lg + Ls resonates the input at 2.45 GHz with the off bank and at 1.575 GHz with it on,
+* with the DC block in series (tuned on the extracted netlists)
+xlg rfin in coil l=7.6n
+* Ls is the bond wire of vss_rf, so its chip end s is the input-side ground. It sets the
+* input resistance gm Ls / Ctot.
+xls s vss_rf coil l=0.75n
 cpad_in in s 100f
 
 * core and its banks
