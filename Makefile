@@ -34,19 +34,22 @@ sim: layout
 
 # runs behind the design review table
 # The resistances are the hand estimates from the drawn geometry (doc/design_review.rst, R8
-# and R14), added in copies of the cells because no simulation holds them.
-RGATE := 1.3
+# and R14), added in copies of the cells because no simulation holds them. The gate figure
+# is the one at ss_hot, where a poly contact is 229 ohm.
+RGATE := 2.14
 RSTRAP_IN := 0.90
 RSTRAP_LOAD := 0.72
 
-review:
+review: layout
 	$(SIM) core_op --corner tt --at vdd=1.71,1.8,1.89 --out build/review/core_op
 	$(SIM) bank_op bias_op --out build/review/blocks
 	cd benches && ngspice -b coil.sp | grep coil_q
 	$(SIM) bank --corner ss_cold,ff_cold --out build/review/bank
 	$(SIM) bankls --corner ff_cold,tt --out build/review/bankls
 	$(SIM) sp noise --corner ss_hot --out build/review/ss_hot
+	$(SIM) stab_whole --out build/review/stab_whole
 	$(SIM) noise_detail --corner ss_hot --schematic --out build/review/noise_detail
+	$(SIM) noise sp --corner ss_hot --schematic --out build/review/resistance/base
 	tclsh benches/add_resistance.tcl build/review/resistance $(RGATE) $(RSTRAP_IN) $(RSTRAP_LOAD)
 	signoff sim build/review/resistance/lna.toml noise sp --corner ss_hot --schematic --out build/review/resistance/run
 

@@ -74,3 +74,84 @@ step with the default trtol added errors of up to 0.5 dB. The tone now starts at
 gave the same within 0.02 dB) and the deck sets trtol=1, which matched a 50 ps step within
 0.01 dB. BLE still reads 0.4 to 0.7 dB under sp because at 27 dB of gain the -40 dBm tone
 drives the follower close to its -12.5 dBm clipping level.
+
+Unstable follower behind the package
+------------------------------------
+
+With 500 pH on each pin the core two-port read a least K of 0.73 at 7.8 GHz in BLE mode at
+ff_cold (stab, schematic), and with vdd and vss at 1 nH and rfout at 0 pH it read -10. The
+follower's capacitive source load gives it a negative input resistance, which appeared across
+the high-Q BLE tank. A 100 ohm res_high_po in series with the follower gate brings the least K
+to 3.5 at ff_cold on the schematic.
+
+Noise figure after the split grounds
+------------------------------------
+
+Once the package was in every bench and the input side moved onto vss_rf, the GNSS noise
+figure at ss_hot read 5.06 dB at 2.5 mA of core current (noise, schematic), and 5.35 dB with
+the core and banks extracted. M1 alone added 1.54 to the noise factor. Retuning Lg and Ld moved
+it by only 0.1 dB. More bias units ran the bias output out of compliance at ss_hot (twelve
+units gave 3.6 mA there). The core now runs 4.7 mA from the same 113 uA reference through a
+1:42 replica, and the input was retuned on the extracted netlists, which gives 4.59 dB.
+
+Input tuning range after extraction
+-----------------------------------
+
+The drawn gate network and bank added about 80 fF and 60 fF of fixed capacitance on g, so the
+BLE input resonance fell to 2.38 GHz at tt and the BLE S11 at ss_hot read -6.6 dB. The series
+DC block narrows the ratio between the two input resonances, so it was resized (four 21.1 um
+units) together with Lg (7.6 nH) and Ls (0.75 nH), and Ctank shrank to 9.4 um for the tank.
+
+Eight-port sp run too slow
+--------------------------
+
+A single stab deck with both the core two-ports and the RFIN to RFOUT two-ports had eight
+ports, and ngspice took 67 s for one 201-point sweep against 0.75 s with four ports, so the
+nine-step package sweep took 9 minutes a corner. The sweep is now two four-port benches
+(stab and stab_whole). A reset between steps also reads the device models again, so the pin
+inductors are changed with alter instead.
+
+ngspice crash on deriv
+----------------------
+
+deriv() on a dB vector of an sp plot crashed ngspice (exit -11) at every corner. The sp bench
+finds each tuned centre with a loop over the points instead.
+
+Bank layout
+-----------
+
+These came up while drawing the banks with layout/bank.tcl:
+
+- res_high_po drawn with guard 0 has no FIXED_BBOX property, so the script stopped on an
+  empty string. It takes the centre of the cell's bounding box instead. Magic exits 0 on a
+  Tcl error, so only the Makefile's copy of the GDS catches a failed draw.
+- Metal2 along the whole of each finger raised the drain to middle coupling from 50 to 78 fF
+  in bank_in. Each finger is tied to metal2 at one end only.
+- 100 um bias resistors across the cell needed 40 to 60 um of wire a node. 20 um meanders
+  next to each node took the ss_cold input-bank ratio from 5.76 to 5.94.
+- Cf broke capm.2b, capm.11 and met4.5 spacings until it got 1.3 um gaps and a slot in the
+  metal4 sheet around its bottom-plate strip.
+- The generator's snake resistor extracts as 96.36 um for 100 um, outside the 1 % of LVS, so
+  each resistor is separate bars joined by metal.
+
+Core layout
+-----------
+
+These came up while drawing lna_core with layout/lna_core.tcl:
+
+- M2 shifted one pitch with its ring merged into M1's interleaved their diffusion contacts
+  (88 licon.2 errors). M2 has its own ring, tied to s by metal2.
+- 0.26 um vias on 0.23 um metal1 stripes gave 2064 enclosure errors. The stripes are widened
+  at each via and the gate pads are 0.32 um.
+- Via4 on the MIM top plates overlapped the generator's own contact, which Magic refuses
+  between subcells. The top plates are joined with metal4 instead.
+- A shorted dummy is given the whole diffusion area of its net on extraction. With M2's
+  dummies on d the tank read 56.6 um2 of diffusion instead of about 30 and the BLE S11 read
+  about 6 dB worse. M2 moved one pitch so its dummies sit on dm, where the same artifact
+  (69 um2 on one dummy) costs 0.02 dB of GNSS noise figure at ss_hot.
+- Interleaved metal2 of d and dm coupled them by 39 fF. d leaves from the upper half of each
+  finger and dm from the lower half, which gives 27 fF.
+- The replica first read a 3.8 % mirror error because M2's high drain voltage lowers its VGS.
+  Mcas became two unit fingers of M2.
+- The narrow 1.15 um fingers that hold the gate resistance under 2 ohm cost about 0.18 dB of
+  noise figure at ss_hot through lower gm (schematic, 2.5 mA).
