@@ -2,9 +2,18 @@ Design review
 =============
 
 The plan of the LNA was reviewed before any design, by hand calculation only. Seven faults
-were found and the plan was fixed for each. The table keeps each finding with the run that now
-covers it and what that run printed. Every figure here comes from the schematic, from the
-bench named in the last column, run with ``signoff sim signoff/lna.toml`` or ``make review``.
+were found and the plan was fixed for each. The landed schematic was then read as a design
+review in its turn, which found R8 to R14, and the changed plan was reviewed once more, which
+found R15 to R17. The tables keep each finding with the run that now covers it and what that
+run printed.
+
+Unless a row says otherwise, a figure comes from ``make review`` or ``signoff run
+signoff/lna.toml``, with lna_core, bank_in and bank_load simulated from their extracted
+layouts, the bias, buffer and band_ctrl as schematics, and the package of
+``top/package.spice`` (1 nH and 0.1 ohm on vdd, vss and rfout).
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,52 +29,163 @@ bench named in the last column, run with ``signoff sim signoff/lna.toml`` or ``m
        0 V, the bottom device took all of VDD and each source resistor leaked about 90 uA.
      - high
      - A second MIM from the stack down to bot, so every stack node is free of DC.
-     - bank_op at every corner: off nodes at least 0.989 of VDD/2, on nodes at most 2.3 mV,
-       at most 0.031 uA drawn through the bias network. power at tt: the two modes differ by
-       7.9 uA.
+     - bank_op at every corner: off nodes at least 0.987 of VDD/2, on nodes at most 2.6 mV,
+       at most 0.045 uA drawn through the bias network. power at tt: the two modes differ by
+       10 uA.
    * - R2
      - Stack nodes held at VDD put 1.89 V across an off device at ff_cold before any signal,
        and 0 dBm adds more, past the 1.95 V to which the models hold.
      - high
      - Off-state stack nodes at VDD/2 from a res_high_po divider in band_ctrl.
-     - bankls at ff_cold: the worst bank device sees 1.73 V and M1 1.91 V. M2 sees 4.25 V
-       from drain to source, which is not met and stands in signoff/pending
-       (core_stress_0dbm). Bank ratios rerun with the lower bias: 7.09 and 9.17 at worst.
+     - bankls at ff_cold: the worst bank device sees 1.77 V and M1 1.60 V. M2
+       sees 4.12 V from drain to source, which is not met and stands in signoff/pending
+       (core_stress_0dbm).
    * - R3
      - A diode-connected Mref sat at a lower VDS than M1, so the core current, gm and the BLE
        input resistance rose and S11 reached -7.1 dB at ff_cold.
      - medium
-     - Mref under a replica of M2, with a 1:30 ratio in unit fingers. The replica gate is
+     - Mref under a replica of M2, in unit fingers of M1 (now 1:42). The replica gate is
        lifted by a resistor because a diode stack did not fit in 1.71 V (see failures).
-     - core_op at tt: ratio error 1.8 to 2.4 % at 1.71, 1.8 and 1.89 V in both modes, VDS of
-       M1 0.379 to 0.392 V against 0.338 to 0.345 V for Mref. sp at ff_cold: worst S11
-       -12.2 dB in GNSS and -20.5 dB in BLE.
+     - core_op at tt on the extracted core: ratio error -1.92, -1.65 and -1.39 % at 1.71,
+       1.8 and 1.89 V, VDS of M1 0.525 to 0.564 V against 0.553 to 0.585 V for Mref. At the
+       four corners the error is -2.6 to +1.1 %. sp: worst BLE S11 -17.9 dB at ff_cold.
    * - R4
      - The ss_hot allowances were used up before extraction, so a design aimed at 15 dB at tt
        would land near 11 dB extracted.
      - medium
      - Aim at 17.5 dB and 3.3 dB NF at tt on the schematic, with Ron limits on the banks.
-     - sp and noise at ss_hot: S21 17.4 dB and NF 4.62 dB in GNSS, 25.3 dB and 2.96 dB in
-       BLE. The extracted run waits for the layouts (signoff/pending).
+     - sp and noise at ss_hot, extracted: S21 17.7 dB and NF 4.59 dB in GNSS,
+       23.8 dB and 3.43 dB in BLE. Stack Ron at ss_hot from the bank bench: 6.3
+       ohm (input) and 4.7 ohm (load), 7.2 and 5.4 ohm with the estimated straps.
    * - R5
      - The buffer's 1:30 sink passed the noise of its reference to the output unfiltered.
      - medium
      - RC filter (res_high_po and MIM) on the sink gate line, and Rb with the gate
        capacitance of M1 on the core side.
-     - noise_detail at ss_hot in GNSS: the sink adds 0.039 to the noise factor and the filter
-       resistor 0.00003, against 1.23 for M1 and 0.28 for Lg. A run without the filter was not
-       made.
+     - noise_detail at ss_hot in GNSS (schematic, because it names devices): the sink adds
+       0.021 to the noise factor and the filter resistor 0.00002, against 1.05 for M1 and
+       0.23 for Lg. A run without the filter was not made.
    * - R6
      - The ratio budget left out the bootstrap capacitor, which at a coupling of 0.7 brings
        the input-bank ratio down to 4.0 at the low-cap corner.
      - medium
      - Cf sized for a coupling of at most 0.5, p-well through res_high_po.
-     - bank at ss_cold and ff_cold: Cf 55 fF (bank_in) and 115 fF (bank_load), coupling
-       0.39 and 0.44, ratios 9.17 and 7.09 at worst.
+     - bank at ss_cold and ff_cold: Cf drawn at 60.5 fF (bank_in) and 128 fF (bank_load)
+       nominal, coupling 0.36 and 0.42, ratios 5.83 and 4.71 at worst (ss_cold).
    * - R7
      - A 10 us ramp under a GHz tone would need millions of time points a corner and about
        40 minutes of CPU in CI.
      - medium
      - A 2 us ramp, the tone started once settled, 20 periods read, faults on short benches.
      - The CPU time of each bench at tt and of the whole CI run is in the README. The main
-       bench takes 9.2 s at tt with its tone at 10 us.
+       bench takes 230 s of CPU at tt on the extracted netlists with its tone at 10 us.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R8
+     - M1's gate resistance is in no simulation. 30 fingers of 8 um with one gate contact a
+       finger come to about 33 ohm, which takes the GNSS NF at ss_hot to about 5.7 dB.
+     - high
+     - M1 is 210 fingers of 1.15 um, with the replica in unit fingers of it. By hand from
+       the drawn geometry: 48.2 ohm/sq times 7.67 squares is 369.5 ohm a finger, a third of
+       it for one contact is 123.2 ohm, plus 145 ohm of contact, over 210 fingers gives
+       1.28 ohm. The gate bars, spines and trunk add 0.29 ohm and the poly necks 0.17 ohm,
+       so 1.74 ohm in all, or 2.14 ohm with the 229 ohm contact of res high.
+     - make review, noise at ss_hot on copies of the cells with 2.14 ohm in the gate and the
+       straps of R14 (schematic): GNSS NF 4.10 dB without them and 4.24 dB with them. The
+       schematic reads lower than the extracted 4.59 dB because it lacks the drawn
+       capacitance that the tuning allows for, so about 4.7 dB is expected extracted.
+   * - R9
+     - The well diodes sat inside the bank schematics, but Magic extracts no such device, so
+       LVS of a drawn bank could not match.
+     - high
+     - The banks have pwell and deep ports, and the junctions sit at the level above in
+       ``top/wells.spice``, sized from the drawn wells.
+     - LVS of bank_in and bank_load match (signoff/bank_in.toml, signoff/bank_load.toml).
+       bank_op as in R1. Magic extracts the well capacitances as plain capacitors, so they
+       are counted twice, which costs the off state 7.5 fF (bank_in) and 10 fF (bank_load).
+   * - R10
+     - The bank bench read the bootstrap capacitor by device name, which fails on an
+       extracted bank.
+     - medium
+     - The coupling comes from node voltages only, and Cf from its drawn size.
+     - bank at every corner on the extracted banks: ratios 5.83 to 6.97 (input) and 4.71 to
+       5.61 (load).
+   * - R11
+     - One supply ramp of 10 us could hide a start-up that fails at a faster or slower edge.
+     - medium
+     - Ramps of 100 ns, 10 us and 1 ms, and core_ma is the least of the three.
+     - startup at every corner: the three ramps agree within 0.1 uA, least 4.11 mA at
+       ss_hot and at most 5.52 mA at ff_cold. The planted fault in the injector leaves the
+       core at zero current after every ramp.
+   * - R12
+     - The 8 pF DC block was one 63 um MIM, which the generator clips to 30 um.
+     - medium
+     - Every MIM over 30 um is written as its unit with m and drawn as that array. The DC
+       block is now four 21.1 um units (3.6 pF), sized with Lg after extraction (see
+       failures).
+     - LVS of lna_core matches. sp and noise at ss_hot as in R4.
+   * - R13
+     - One vdd and one vss pin carried everything, and with 1 nH a pin the LNA was unstable.
+     - high
+     - The input side is on vss_rf, whose bond wire is Ls, the tank returns to vdd, and the
+       output side and the decoupling use vss. Half of the 21.6 pF of decoupling sits behind
+       a 12.6 ohm damper. The follower gate has 100 ohm in series (see failures).
+     - stab at every corner over pins of 0 to 1500 pH: least K 4.19 (GNSS, ff_cold) and 1.81
+       (BLE, ss_cold). main with the package: 17.6 dB at ss_hot.
+   * - R14
+     - The bank current crosses metal straps that a capacitance-only extraction does not
+       carry.
+     - medium
+     - Wide straps fed from both ends. By hand from the drawn widths, 0.90 ohm a path in
+       bank_in and 0.72 ohm in bank_load, each finger counted as collecting its current at
+       one end.
+     - The same copies and run as R8.
+
+The changed plan, reviewed
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R15
+     - With Ls as the bond wire of vss_rf, a tank capacitor on the core's ground puts part
+       of the drain swing onto M1's source.
+     - high
+     - The tank's fixed capacitor returns to vdd beside Ld.
+     - sp and stab with the package, as in R4 and R13.
+   * - R16
+     - With bank_load on vss, the GNSS tank current crossed the decoupling and both pins.
+     - high
+     - bank_load's bot returns to vdd beside Ld.
+     - stab_whole over pins of 0 to 1500 pH: least in-band S21 17.5 dB (GNSS) and
+       23.4 dB (BLE), least K from RFIN to RFOUT 2.50 (BLE, ss_cold).
+   * - R17
+     - A sweep of 0, 0.5 and 1 nH a pin missed the in-band resonances of the supply loop.
+     - medium
+     - stab and stab_whole sweep vdd, vss and rfout over 0, 25, 50, 100, 200, 300, 500, 1000
+       and 1500 pH.
+     - stab at every corner as in R13, stab_whole as in R16.
+
+Checked and found sound in the first circuit: the off-state bank held its capacitance under
+0 dBm on the schematic (1.80 % at tt), the least K from RFIN to RFOUT with ideal pins, and the
+noise bench's method (a noiseless source with its 290 K noise added). Known and kept pending:
+M2's drain-source stress under 0 dBm, and band changes that settle in 1.2 to 2.0 us against
+the 1 us aimed for. With the extracted core and banks the off-state shift under 0 dBm now
+reads up to 15.3 % (bankls, ff_cold), which stands in signoff/pending.

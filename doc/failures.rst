@@ -11,8 +11,9 @@ tt and 1.81 V at ss_cold with 83 uA (scratch operating point, schematic), above 
 supply. One 5 um finger at 16.7 uA/um needs 0.77 to 0.85 V of VGS, not 0.6 V, and the
 replica adds body effect. The bias outputs then dropped out of saturation and icore read 26 to
 61 uA at tt, ss_hot and ss_cold. We lift the replica gate from the reference gate with a res_high_po (xrshift) instead,
-so the icore node sits at 1.18 to 1.25 V and M1 keeps 0.38 V of VDS. M1 and Mref still share
-their VDS within 45 mV and the 1:30 ratio holds within 2.4 % (core_op).
+so the icore node sits at 1.18 to 1.25 V and M1 keeps 0.38 V of VDS (at the 83 uA of that
+design). With the drawn core at 113 uA and 1:42, M1 and Mref share their VDS within 47 mV and
+the ratio holds within 2.6 % at every corner (core_op, extracted).
 
 Bias PMOS headroom
 ------------------

@@ -8,17 +8,18 @@ source follower drives the 50 ohm output, and a beta-multiplier bias with start-
 current. Supply is 1.71 to 1.89 V and temperature -20 to 85 C.
 
 ```
-                                               VDD         VDD
-                                                |           |
-                                             coil Ld    buffer (source
-                                                |         follower)
- RFIN -- coil Lg -- in - Cdc - g -- M1 -- M2 -- d ------> in   out -- Cout --> RFOUT (50 ohm)
-                               |    |           |         ^ ibuf
-                          bank_in   s       bank_load     |
-                          (g to s)  |           |        bias (beta multiplier, start-up)
-                                 coil Ls        |        icore --> reference in lna_core
- VSS -------------------------------+-----------+
+                                        VDD --+----------+            VDD
+                                              |          |             |
+                                           coil Ld   bank_load     buffer (source
+                                              |     (d to vdd)      follower)
+ RFIN -- coil Lg -- in - Cdc - g -- M1 -- M2 -- d -------+-------> in   out -- Cout --> RFOUT
+                               |    |                                ^ ibuf
+                          bank_in   s (input-side ground)            |
+                          (g to s)  |                           bias (beta multiplier, start-up)
+                                 coil Ls (bond wire of vss_rf)  icore --> reference in lna_core
+ VSS_RF --------------------------- +
  BAND -- band_ctrl -- en, vsd --> gates and stack nodes of bank_in and bank_load
+ VSS: bias, buffer, band_ctrl, bank_load's bias and the decoupling (half of it damped)
 ```
 
 Each bank is a cap_mim_m3_1, two stacked nfet_01v8 switches in deep n-well and a second
@@ -27,38 +28,77 @@ res_high_po, and a MIM from drain to the upper gate bootstraps the drain swing. 
 has its gates at VDD and its stack at 0 V. An off bank has its gates at 0 V and its stack at
 VDD/2, which sharpens turn-off and lowers the junction capacitance.
 
+## Pins and package
+
+The input side has a ground pin of its own. Ls is the bond wire of vss_rf, so its chip end s
+is the ground of M1, its substrate taps, the replica, the DC block and bank_in. Nothing that
+carries the amplified signal returns there: the tank's fixed capacitor and bank_load return
+to vdd beside Ld, so the tank current crosses no pin. Every figure below assumes the package
+of `top/package.spice`, which puts 1 nH and 0.1 ohm on each of vdd, vss and rfout.
+
+| Pin | Carries | Board side |
+|---|---|---|
+| rfin | the input, through Lg (7.6 nH, Q 8) | Lg holds the bond wire |
+| vss_rf | the input side, at s | Ls (0.75 nH, Q 8) is its bond wire |
+| vss | bias, buffer, band_ctrl, bank_load's bias and the decoupling | 1 nH, 0.1 ohm |
+| vdd | the tank (Ld 7 nH, Q 8), follower, bias and band_ctrl | 1 nH, 0.1 ohm |
+| rfout | the follower's output | 1 nH, 0.1 ohm |
+| band | static band select, low for GNSS | through 1 kohm in every bench |
+
 ## Results
 
-All figures come from `signoff run signoff/lna.toml` on the schematics (no block is drawn
-yet), at the corners of `signoff/lna.limits.toml`. The worst column is over tt, ss_hot,
+All figures come from `signoff run signoff/lna.toml` at the corners of
+`signoff/lna.limits.toml`. lna_core, bank_in and bank_load are simulated from their extracted
+layouts. The bias, the buffer and band_ctrl are not drawn and stay schematic, which is why
+signoff's table marks the rows "met on the schematic". The worst column is over tt, ss_hot,
 ss_cold and ff_cold.
 
 | Figure | Bench | GNSS at tt | BLE at tt | Worst (corner) | Limit |
 |---|---|---|---|---|---|
-| S21 at the band centre | sp | 21.4 dB | 27.5 dB | 17.4 dB (ss_hot, GNSS) | at least 11 dB |
-| Noise figure at the band centre | noise | 3.21 dB | 2.36 dB | 4.62 dB (ss_hot, GNSS) | at most 5.0 dB |
-| Worst S11 across the band | sp | -11.0 dB | -16.6 dB | -10.1 dB (ss_hot, GNSS) | at most -7 dB |
-| Rejection of the other band | sp | 22.3 dB | 15.5 dB | 14.1 dB (ss_hot, BLE) | at least 6 dB |
-| Bank on-to-off ratio at 2.45 GHz | bank | 10.9 (input) | 8.4 (load) | 7.09 (ss_cold, load) | at least 4 |
-| Supply power, worse mode | power | 7.86 mW | | | at most 15 mW |
-| Whole circuit, -40 dBm tone, worse band | main | 21.3 dB | | 17.3 dB (ss_hot) | at least 11 dB |
-| Least Rollett K, 0.1 to 10 GHz | stab | 21.9 | 5.13 | 4.23 (ff_cold, BLE) | above 1 |
-| Core current after a supply ramp | startup | 2.54 mA | | 2.38 mA (ss_hot) | at least 1.25 mA |
-| S21 over 20 mismatch samples (tt) | sp | 21.2 dB least | 27.0 dB least | | at least 11 dB |
-| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 1.80 % | 3.00 % (ff_cold) | at most 10 % |
+| S21 at the band centre | sp | 21.6 dB | 25.1 dB | 17.7 dB (ss_hot, GNSS) | at least 11 dB |
+| Noise figure at the band centre | noise | 3.15 dB | 2.59 dB | 4.59 dB (ss_hot, GNSS) | at most 5.0 dB |
+| Worst S11 across the band | sp | -9.71 dB | -16.4 dB | -9.26 dB (ss_hot, GNSS) | at most -7 dB |
+| Rejection of the other band | sp | 21.4 dB | 11.6 dB | 10.6 dB (ff_cold, BLE) | at least 6 dB |
+| Bank on-to-off ratio at 2.45 GHz | bank | 6.70 (input) | 5.39 (load) | 4.71 (ss_cold, load) | at least 4 |
+| Supply power, worse mode | power | 11.7 mW | | | at most 15 mW |
+| Whole circuit, -40 dBm tone, worse band | main | 21.5 dB | | 17.6 dB (ss_hot) | at least 11 dB |
+| Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 5.59 | 2.24 | 1.81 (ss_cold, BLE) | above 1 |
+| Least core current after three supply ramps | startup | 4.76 mA | | 4.11 mA (ss_hot) | at least 1.25 mA |
+| S21 over 20 mismatch samples (tt) | sp | 21.2 dB least | 24.5 dB least | | at least 11 dB |
+| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 12.1 % | 15.3 % (ff_cold) | at most 10 % |
+
+The hand-estimated gate resistance of M1 and the strap resistance of the banks are in no
+simulation. Added to copies of the cells, they take the GNSS noise figure at ss_hot up by
+0.13 dB on the schematic (`make review`), so about 4.7 dB is expected for the extracted core
+(see R8 and R14 in `doc/design_review.rst`).
+
+The core runs 4.7 mA at tt, not the 2.5 mA of the specification's current budget, because
+with the package and the split grounds the GNSS noise figure at ss_hot read 5.06 dB at
+2.5 mA. The bias still delivers 113 uA into the replica, and the replica runs at 1:42. Supply
+power stays under its limit at 11.7 mW.
 
 The model rows (agreement within 1 dB, and the IIP3 stretch row) wait for the Verilog-A model.
 The open items are listed in `signoff/pending`. The review findings and the runs behind them
 are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
 
-BLE has about 6 dB more gain than GNSS, so at 27 dB the -40 dBm tone of the main bench already
-drives the follower near its -12.5 dBm clipping level, and main reads 0.4 to 0.7 dB under sp in
-BLE.
+## Layout
+
+lna_core, bank_in and bank_load are drawn by short Magic Tcl scripts from the kit's device
+generators (`layout/lna_core.tcl`, and `layout/bank.tcl` for both banks). `make layout`
+builds them into build/layout. Each drawn block has a configuration of kind analog in
+signoff/ that checks DRC and LVS, extracts it and holds one figure of that block alone.
+
+| Block | Area | Drawn as |
+|---|---|---|
+| lna_core | 7678 um2 | M1 as 210 fingers of 1.15 um in a 7 by 32 array with dummies, Mref beside its middle row, Cdc as four 21.1 um MIM units |
+| bank_in | 6290 um2 | the stack and its MIMs symmetric about one axis, both switches in one deep n-well |
+| bank_load | 8014 um2 | as bank_in, with two MIM units a side |
 
 ## Commands
 
 ```
-make test     # measurement tests, then signoff run on every configuration in signoff/
+make test     # measurement tests, layouts, then signoff run on every configuration in signoff/
+make layout   # the drawn blocks, into build/layout
 make sim      # the whole LNA at tt in both bands: S21, NF, S11 and power
 make review   # the runs behind the design review table
 ```
@@ -68,24 +108,26 @@ make review   # the runs behind the design review table
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine image with
-ngspice, Magic, Netgen and OpenVAF, and the SKY130 PDK under `$PDK_ROOT`. It runs the benches
-of `signoff/lna.toml` at every corner, holds each figure to the locked limits, and prints a
-verdict as its last line. Only SIGNOFF PASS is signed off. While items stand in
+ngspice, Magic, Netgen, KLayout and OpenVAF, and the SKY130 PDK under `$PDK_ROOT`. It runs the
+benches of `signoff/lna.toml` at every corner, holds each figure to the locked limits, and
+prints a verdict as its last line. Only SIGNOFF PASS is signed off. While items stand in
 `signoff/pending` the run ends SIGNOFF OPEN.
 
-The CPU time of one bench at tt, as `signoff sim` with its own start-up (about 1.7 s), was:
-sp 2.6 s, noise 2.3 s, stab 2.3 s, bank 2.2 s, power 2.9 s, startup 2.5 s, main 9.2 s and
-bankls 6.7 s. A whole CI run (`.ci/run` in a fresh clone, 8 cores) took 14 s, or 77 s of
-CPU.
+The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
+the drawn blocks, was: sp 19 s, noise 9 s, stab 30 s (nine pin
+inductances), bank 6 s, power 42 s, startup 109 s (three ramps, the longest 1 ms), main
+230 s and bankls 336 s. A whole CI run (`.ci/run` in a fresh clone, 8 cores)
+took CI_TIME.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | the six leaf blocks, one subcircuit a file |
-| top/ | lna_top with coils, decoupling and estimated pad and wire loads, and the coil model |
-| benches/ | ngspice testbenches |
+| top/ | lna_top with coils, decoupling and estimated pad and wire loads, the well junctions of the banks, the coil model and the package |
+| layout/ | the Magic scripts of the drawn blocks |
+| benches/ | ngspice testbenches, and the script that adds the hand-estimated resistances for the review |
 | meas/ | Tcl measurement scripts run after the benches (capacitance and Q from S11, Rollett K and mu) |
-| tests/ | tests of meas/ (`tclsh tests/run.tcl`) and their cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of meas/ (`tclsh tests/run.tcl`) with their cases, and the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review and failure notes |
