@@ -188,4 +188,5 @@ Checked and found sound in the first circuit: the off-state bank held its capaci
 noise bench's method (a noiseless source with its 290 K noise added). Known and kept pending:
 M2's drain-source stress under 0 dBm, and band changes that settle in 1.2 to 2.0 us against
 the 1 us aimed for. With the extracted core and banks the off-state shift under 0 dBm now
-reads up to 15.3 % (bankls, ff_cold), which stands in signoff/pending.
+reads up to 15.3 % (bankls, ff_cold) against 0.2 % on the schematic at tt, which stands in
+signoff/pending while its cause in the drawn bank is found.

@@ -117,7 +117,8 @@ The CPU time of one bench at tt, as `signoff sim` with its own start-up and the 
 the drawn blocks, was: sp 19 s, noise 9 s, stab 30 s (nine pin
 inductances), bank 6 s, power 42 s, startup 109 s (three ramps, the longest 1 ms), main
 230 s and bankls 336 s. A whole CI run (`.ci/run` in a fresh clone, 8 cores)
-took CI_TIME.
+took 851 s, or 74 minutes of CPU, almost all of it in the main and bankls benches on the
+extracted netlists.
 
 ## Files
 
