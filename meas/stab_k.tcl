@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] sparam.tcl]
 
-# Each pin inductance in pH has a table a mode. A tie keeps the lower inductance.
+# Each pin inductance in pH has a table a mode. A tie keeps the one given first.
 proc stab_figures {folder} {
     global argv
     if {[llength $argv] == 0} {
