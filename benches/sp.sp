@@ -38,28 +38,26 @@ let s11_ble = db(s_3_3)
 meas sp s11_gnss_db max s11_gnss from=1.565e9 to=1.585e9
 meas sp s11_ble_db max s11_ble from=2.4e9 to=2.48e9
 
-* tuned centre of each mode, the frequency of greatest S21 within its half of the sweep
-meas sp peak_gnss_db max s21_gnss from=1.2e9 to=2.0e9
-meas sp peak_ble_db max s21_ble from=2.0e9 to=3.0e9
+* peak and tuned centre of each mode, the greatest S21 within its half of the sweep
 let gain_gnss = real(s21_gnss)
 let gain_ble = real(s21_ble)
 let hertz = real(frequency)
 let centre_gnss_ghz = 0
 let centre_ble_ghz = 0
-let best_gnss = -1000
-let best_ble = -1000
+let peak_gnss_db = -1000
+let peak_ble_db = -1000
 let point = 0
 while point < length(hertz)
-  if hertz[point] ge 1.2e9 & hertz[point] le 2.0e9 & gain_gnss[point] gt best_gnss
-    let best_gnss = gain_gnss[point]
+  if hertz[point] ge 1.2e9 & hertz[point] le 2.0e9 & gain_gnss[point] gt peak_gnss_db
+    let peak_gnss_db = gain_gnss[point]
     let centre_gnss_ghz = hertz[point] / 1e9
   end
-  if hertz[point] ge 2.0e9 & hertz[point] le 3.0e9 & gain_ble[point] gt best_ble
-    let best_ble = gain_ble[point]
+  if hertz[point] ge 2.0e9 & hertz[point] le 3.0e9 & gain_ble[point] gt peak_ble_db
+    let peak_ble_db = gain_ble[point]
     let centre_ble_ghz = hertz[point] / 1e9
   end
   let point = point + 1
 end
-print centre_gnss_ghz centre_ble_ghz
+print peak_gnss_db peak_ble_db centre_gnss_ghz centre_ble_ghz
 .endc
 .end
