@@ -6,12 +6,16 @@
 xpen en band vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnen en band vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enb follows band, same sizes since the 5 uA divider drops only millivolts
-xpenb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enb follows band and feeds the divider
+* The pfet is 16 um so that it drops only about 10 mV at 48 uA at ss_hot and vsd stays at
+* VDD/2. The nfet carries no DC.
+xpenb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnenb enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vsd at half of enb, 180 kohm each for 5 uA in BLE mode
-xrupper enb vsd vss sky130_fd_pr__res_high_po w=0.35 l=180
-xrlower vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=180
+* vsd at half of enb, 18.6 kohm each for 48 uA in BLE mode
+* The 9.3 kohm Thevenin charges the six stack MIMs of both banks well inside a microsecond,
+* so the bank resistors alone set the settling.
+xrupper enb vsd vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrlower vsd vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 .ends band_ctrl

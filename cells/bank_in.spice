@@ -17,13 +17,15 @@ xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=4
 * bootstrap, 64 fF sets the upper gate near the middle of its device swing (k under 0.5)
 xcf drain gate_upper sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* bias, 100 kohm on gates and stack, 200 kohm on the wells
+* bias, 93 kohm on the gates, 56 kohm on the stack, 186 kohm on the wells
+* The stack resistors and the 1.8 pF MIMs set how fast the off stack reaches VDD/2 at
+* power-up, so they are not made larger for Q.
 * Each gate has its own resistor so that it floats with its own device under a large swing.
 xrgateupper en gate_upper vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrgatelower en gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrdrain vsd drain vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrdrain vsd drain vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrmiddle vsd middle vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrsource vsd source vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrpwell pwell vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdeep vdd deep vss sky130_fd_pr__res_high_po w=0.35 l=200
 

@@ -17,7 +17,7 @@ xmlower middle gate_lower source pwell sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=5
 * bootstrap, 133 fF sets the upper gate near the middle of its device swing (k under 0.5)
 xcf drain gate_upper sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* bias, 60 kohm on the stack so that the larger MIMs settle about as fast as in bank_in
+* bias as in bank_in, 56 kohm on the stack for the power-up settling
 * Each gate has its own resistor so that it floats with its own device under a large swing.
 xrgateupper en gate_upper vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrgatelower en gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -3,7 +3,7 @@
 # Sizes follow the schematics. The MIM is the unit written with m, finger is the
 # generator's w of one finger, and each resistor is drawn as bars in series.
 set sizes {
-    bank_in   {mim 30   units 1 finger 7.5 fingers 40 cf 5.5 rgate 100 rstack 100 rwell 200}
+    bank_in   {mim 30   units 1 finger 7.5 fingers 40 cf 5.5 rgate 100 rstack 60  rwell 200}
     bank_load {mim 21.5 units 2 finger 8   fingers 50 cf 8   rgate 100 rstack 60  rwell 200}
 }
 set bank $env(BANK)
