@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 
-.PHONY: test check layout sim review clean
+.PHONY: test check layout sim review model-runs iip3 sweep plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/lna_core.gds build/layout/bank_in.gds build/layout/bank_load.gds
@@ -52,6 +52,30 @@ review: layout
 	$(SIM) noise sp --corner ss_hot --schematic --out build/review/resistance/base
 	tclsh benches/add_resistance.tcl build/review/resistance $(RGATE) $(RSTRAP_IN) $(RSTRAP_LOAD)
 	signoff sim build/review/resistance/lna.toml noise sp --corner ss_hot --schematic --out build/review/resistance/run
+
+# Verilog-A model at each corner, fitted by the model bench
+# A corner whose bench fails leaves no card, and the records below list it as failed.
+MODEL_RUNS := build/model
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+model-runs: layout
+	-$(SIM) model --corner $(CORNERS) --samples 0 -j 2 --out $(MODEL_RUNS)
+
+# two tones 1 MHz apart and a single tone on the model, recorded in doc/iip3.rst
+iip3: model-runs
+	tclsh benches/model_records.tcl iip3 $(MODEL_RUNS)/spec/model build/iip3 doc/iip3.rst
+
+# S21, S11 and NF of the model from 0.1 to 10 GHz, recorded in doc/sweep.rst
+sweep: model-runs
+	tclsh benches/model_records.tcl sweep $(MODEL_RUNS)/spec/model build/sweep doc/sweep.rst
+
+# datasheet plots from the curves bench, the drawn layouts and the model's two-tone tables
+PLOTS ?= sparam,noise,two_tone,layout
+CURVES := $(addprefix build/plots/spec/curves/,tt ss_hot ss_cold ff_cold)
+
+plots: layout iip3
+	$(SIM) curves --corner $(CORNERS) --samples 0 -j 2 --out build/plots
+	tclsh doc/plots.tcl -plots $(PLOTS) -scratch build/plots/scratch $(CURVES)
 
 clean:
 	rm -rf build

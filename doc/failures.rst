@@ -156,3 +156,16 @@ These came up while drawing lna_core with layout/lna_core.tcl:
   Mcas became two unit fingers of M2.
 - The narrow 1.15 um fingers that hold the gate resistance under 2 ohm cost about 0.18 dB of
   noise figure at ss_hot through lower gm (schematic, 2.5 mA).
+
+Band settling
+-------------
+
+The off banks took 1.2 to 2.0 us after a 100 ns supply ramp to bring their stack nodes to
+90 % of VDD/2, against the 1 us we aimed for (bank_op, extracted banks). The band_ctrl divider
+had been sized for current, two 180 kohm resistors for 5 uA, and its 90 kohm Thevenin
+resistance charged both 1.8 pF stack MIMs of a bank at once. That gave a time constant near
+0.5 us, two thirds of it from the divider, and 26 % more at ss_hot. The divider is now two
+18.6 kohm resistors (48 uA, in BLE mode only) fed by a 16 um pfet that drops about 10 mV, and
+the bank_in stack resistors went from 93 to 56 kohm as in bank_load. The worst settling is
+now 0.66 us (load bank, ss_hot). The cost is 0.07 mW of supply power and an off-state Q of the
+input bank up to 6 % lower, with no change in ratio, S21 or noise figure.

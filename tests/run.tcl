@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root meas sparam.tcl]
+source [file join $root meas model_fit.tcl]
 source [file join $cases make_cases.tcl]
 
 set passed 0
@@ -286,6 +287,282 @@ test "stab_k with a garbled pin inductance" {
 
 test "stab_k without SIGNOFF_DIR" {
     expect_failure [post stab_k.tcl "" 0 1000] {^stab_k: SIGNOFF_DIR is not set}
+}
+
+# model fit, on tables built here from known circuits
+
+# S11 of a series R, L, C, and S21 of the model's own chain (input transfer, then a
+# band-pass tank of centre ftank and quality q, scaled to gain g), 5 MHz apart
+proc synthetic {r l c ftank q g {low 1.2e9} {high 3.0e9}} {
+    set pi [expr {acos(-1.0)}]
+    set rlc [dict create r $r l $l c $c]
+    set frequencies {}
+    set s11 {}
+    set s21 {}
+    for {set point 0} {$low + $point * 5e6 <= $high + 1.0} {incr point} {
+        set f [expr {$low + $point * 5e6}]
+        set w [expr {2.0 * $pi * $f}]
+        set z [list $r [expr {$w * $l - 1.0 / ($w * $c)}]]
+        lappend frequencies $f
+        lappend s11 [sparam::cdiv [sparam::csub $z {50.0 0.0}] [sparam::cadd $z {50.0 0.0}]]
+        set nu [expr {$f / $ftank}]
+        set tank [sparam::cdiv [list 0.0 [expr {$nu / $q}]] \
+            [list [expr {1.0 - $nu * $nu}] [expr {$nu / $q}]]]
+        set chain [sparam::cmul [model::input_transfer $rlc $f] $tank]
+        lappend s21 [list [expr {$g * [lindex $chain 0]}] [expr {$g * [lindex $chain 1]}]]
+    }
+    dict create path synthetic frequency $frequencies values [dict create s_1_1 $s11 s_2_1 $s21]
+}
+
+test "series RLC from S11 at 1.575 GHz" {
+    set rlc [model::series_rlc [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0] s_1_1 1.575e9 5e6]
+    near [dict get $rlc r] 28.0 1e-6
+    near [dict get $rlc l] 9.3e-9 1e-3
+    near [dict get $rlc c] 0.96e-12 1e-3
+}
+
+test "series RLC from S11 at 2.45 GHz" {
+    set rlc [model::series_rlc [synthetic 38.0 10.7e-9 0.39e-12 2.5e9 5.0 6.0] s_1_1 2.45e9 5e6]
+    near [dict get $rlc r] 38.0 1e-6
+    near [dict get $rlc l] 10.7e-9 1e-3
+    near [dict get $rlc c] 0.39e-12 1e-3
+}
+
+test "flipped reactance is no series RLC" {
+    set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0]
+    dict set table values s_1_1 [lmap value [dict get $table values s_1_1] {sparam::conj $value}]
+    fails {model::series_rlc $table s_1_1 1.575e9 5e6} {is no series RLC}
+}
+
+test "tank centre and Q" {
+    set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0]
+    set rlc [model::series_rlc $table s_1_1 1.575e9 5e6]
+    set tank [model::tank $table s_2_1 $rlc 1.2e9 2.0e9]
+    near [dict get $tank f] 1.6e9 1e-9
+    near [dict get $tank q] 6.0 0.01
+}
+
+test "tank Q of 3 is not read as 6" {
+    set table [synthetic 38.0 10.7e-9 0.39e-12 2.5e9 3.0 6.0]
+    set rlc [model::series_rlc $table s_1_1 2.45e9 5e6]
+    near [dict get [model::tank $table s_2_1 $rlc 2.0e9 3.0e9] q] 3.0 0.01
+}
+
+test "tank wider than the sweep" {
+    set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 0.8 4.0]
+    set rlc [model::series_rlc $table s_1_1 1.575e9 5e6]
+    fails {model::tank $table s_2_1 $rlc 1.2e9 2.0e9} {3 dB point .* outside the sweep}
+}
+
+# gains of g0 (1 + 3/4 a3 (|T| A)^2) at three amplitudes
+proc compressed {a3 transfer amplitudes} {
+    set t2 [expr {[sparam::cabs $transfer] ** 2}]
+    lmap a $amplitudes {expr {11.0 * (1.0 + 0.75 * $a3 * $t2 * $a * $a)}}
+}
+
+test "a3 from a power sweep" {
+    set amplitudes {0.005 0.007 0.01}
+    near [model::cubic $amplitudes [compressed -300.0 {1.0 2.0} $amplitudes] {1.0 2.0}] -300.0 1e-6
+}
+
+test "a3 with the sweep given from the top" {
+    set amplitudes {0.01 0.005 0.007}
+    near [model::cubic $amplitudes [compressed -150.0 {2.5 0.0} $amplitudes] {2.5 0.0}] -150.0 1e-6
+}
+
+test "a3 from one amplitude" {
+    fails {model::cubic {0.01} {10.0} {1.0 0.0}} {two or more amplitudes}
+}
+
+test "a3 from a garbled gain" {
+    fails {model::cubic {0.005 0.01} {10.0 ten} {1.0 0.0}} {not a positive number}
+}
+
+test "IIP3 of a3 = -300 behind |T| = 2" {
+    # A^2 = 4 / (3 * 300 * 4), P = A^2 / 100 W
+    near [model::iip3_dbm -300.0 {2.0 0.0}] [expr {10.0 * log10(4.0 / 3600.0 / 100.0 / 1e-3)}] 1e-9
+    near [model::iip3_dbm -300.0 {2.0 0.0}] -19.5424 1e-4
+}
+
+test "intercept of one two-tone point" {
+    near [model::intercept -40.0 -20.0 -80.0] -10.0 1e-12
+}
+
+test "intercept with the product above the fundamental" {
+    fails {model::intercept -40.0 -80.0 -20.0} {not below the fundamental}
+}
+
+test "1 dB compression point" {
+    set inputs {-40 -38 -36 -34 -32}
+    set outputs {-20.0 -18.1 -16.5 -15.0 -14.0}
+    # drops 0, 0.1, 0.5, 1.0, 2.0 dB
+    near [model::compression_point $inputs $outputs] -34.0 1e-9
+}
+
+test "1 dB compression between points" {
+    near [model::compression_point {-40 -30} {-20.0 -12.0}] -35.0 1e-9
+}
+
+test "compression with falling powers" {
+    fails {model::compression_point {-30 -40} {-12.0 -20.0}} {must rise}
+}
+
+test "no compression in the sweep" {
+    fails {model::compression_point {-40 -30} {-20.0 -10.5}} {less than 1 dB}
+}
+
+# the model itself, compiled and run in ngspice
+
+set model_parameters {gain_gnss_db=20.0 phase_gnss_deg=30.0 ftank_gnss=1.6e9 qtank_gnss=6.0
+    rin_gnss=28.0 lin_gnss=9.3e-9 cin_gnss=0.96e-12 nf_gnss_db=3.0 a3_gnss=-300.0
+    gain_ble_db=24.0 phase_ble_deg=-60.0 ftank_ble=2.5e9 qtank_ble=5.0
+    rin_ble=38.0 lin_ble=10.7e-9 cin_ble=0.39e-12 nf_ble_db=2.5 a3_ble=-200.0}
+
+# Runs a deck beside the compiled model and returns what it printed
+proc run_model {name body} {
+    set folder [file normalize [file join $::root build tests model]]
+    file mkdir $folder
+    set osdi [file join $folder lna.osdi]
+    exec openvaf [file join $::root models lna.va] -o $osdi 2>@1
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nosdi $osdi"
+    close $channel
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel "Model test $name\n.model lna_model lna [join $::model_parameters]\n$body\n.end"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    if {$status || [regexp -line {^\s*[Ee]rror.*$} $output line]} {
+        error "ngspice: [expr {[info exists line] ? $line : $output}]"
+    }
+    return $output
+}
+
+proc value {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> found]} {
+        error "no $name in the output"
+    }
+    return $found
+}
+
+test "model S21 and S11 at both centres" {
+    set output [run_model sp {
+ngnss in_gnss out_gnss 0 lna_model band=0
+nble in_ble out_ble 0 lna_model band=1
+v1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
+v2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
+v3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
+v4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
+.control
+sp lin 361 1.2e9 3.0e9 0
+meas sp s21_gnss find vdb(s_2_1) at=1.575e9
+meas sp p21_gnss find vp(s_2_1) at=1.575e9
+meas sp s21_ble find vdb(s_4_3) at=2.45e9
+meas sp p21_ble find vp(s_4_3) at=2.45e9
+meas sp s11_gnss find vdb(s_1_1) at=1.575e9
+meas sp s11_ble find vdb(s_3_3) at=2.45e9
+.endc}]
+    near [value $output s21_gnss] 20.0 1e-4
+    near [value $output p21_gnss] [expr {30.0 * acos(-1.0) / 180.0}] 1e-4
+    near [value $output s21_ble] 24.0 1e-4
+    near [value $output p21_ble] [expr {-60.0 * acos(-1.0) / 180.0}] 1e-4
+    foreach {band r l c f} {gnss 28.0 9.3e-9 0.96e-12 1.575e9 ble 38.0 10.7e-9 0.39e-12 2.45e9} {
+        set w [expr {2.0 * acos(-1.0) * $f}]
+        set z [list $r [expr {$w * $l - 1.0 / ($w * $c)}]]
+        set s11 [sparam::cdiv [sparam::csub $z {50.0 0.0}] [sparam::cadd $z {50.0 0.0}]]
+        near [value $output s11_$band] [expr {20.0 * log10([sparam::cabs $s11])}] 1e-4
+    }
+}
+
+test "model NF at both centres" {
+    set output [run_model noise {
+ngnss in_gnss out_gnss 0 lna_model band=0
+nble in_ble out_ble 0 lna_model band=1
+vsource_gnss src_gnss 0 dc 0 ac 1
+rsource_gnss src_gnss in_gnss 50 noisy=0
+rload_gnss out_gnss 0 50 noisy=0
+vsource_ble src_ble 0 dc 0 ac 1
+rsource_ble src_ble in_ble 50 noisy=0
+rload_ble out_ble 0 50 noisy=0
+.options sparse
+.control
+set sqrnoise
+noise v(out_gnss) vsource_gnss lin 1 1.575e9 1.575e9
+let nf_gnss = 10*log10(1 + inoise_spectrum / (4*1.380649e-23*290*50))
+print nf_gnss
+noise v(out_ble) vsource_ble lin 1 2.45e9 2.45e9
+let nf_ble = 10*log10(1 + inoise_spectrum / (4*1.380649e-23*290*50))
+print nf_ble
+.endc}]
+    near [value $output nf_gnss] 3.0 1e-3
+    near [value $output nf_ble] 2.5 1e-3
+}
+
+test "model IIP3 from two tones matches its a3" {
+    set rlc [dict create r 28.0 l 9.3e-9 c 0.96e-12]
+    set expected [model::iip3_dbm -300.0 [model::input_transfer $rlc 1.575e9]]
+    set input [expr {round($expected) - 20}]
+    set emf [expr {2.0 * [model::amplitude $input]}]
+    set lines [list "nlna in out 0 lna_model band=0" \
+        "vlow tone_low 0 dc 0 sin(0 $emf 1.575e9 0)" \
+        "vhigh tone_high tone_low dc 0 sin(0 $emf 1.576e9 0)" \
+        "rsource tone_high in 50" "rload out 0 50" .control "tran 1p 1.02u 0 10p"]
+    foreach {name tone} {fund 1.575e9 low 1.574e9 high 1.577e9} {
+        lappend lines "let wave = 6.283185307179586 * $tone * time" \
+            "let in_phase = v(out) * sin(wave)" "let quadrature = v(out) * cos(wave)" \
+            "meas tran sum_i integ in_phase from=20n to=1.02u" \
+            "meas tran sum_q integ quadrature from=20n to=1.02u" \
+            "let amplitude_$name = 2 * sqrt(sum_i^2 + sum_q^2) / 1u" "print amplitude_$name"
+    }
+    lappend lines .endc
+    set output [run_model two_tone [join $lines \n]]
+    set fundamental [expr {20.0 * log10([value $output amplitude_fund])}]
+    set third [expr {10.0 * log10([value $output amplitude_low] * [value $output amplitude_high])}]
+    set measured [model::intercept $input $fundamental $third]
+    if {abs($measured - $expected) > 0.2} {
+        error "two tones read $measured dBm, a3 gives $expected dBm"
+    }
+}
+
+# two-tone intercept of the datasheet plot script, which needs gnuplot
+
+proc plot_two_tone {table} {
+    set out [file normalize [file join $::root build tests plots]]
+    file mkdir $out
+    set status [catch {exec [info nameofexecutable] [file join $::root doc plots.tcl] \
+        -plots two_tone -gnss $table -ble $table -out $out -scratch [file join $out scratch] \
+        2>@1} output]
+    list $status $output
+}
+
+test "plot script reads IIP3 of -10 dBm from a 15 dB table" {
+    lassign [plot_two_tone [file join $cases two_tone.dat]] status output
+    if {$status} {
+        error $output
+    }
+    foreach band {gnss ble} {
+        if {![regexp "$band two-tone iip3_dbm = (\\S+) oip3_dbm = (\\S+)" $output -> iip3 oip3]} {
+            error "no $band intercept in '$output'"
+        }
+        near $iip3 -10.0 1e-3
+        near $oip3 5.0 1e-3
+    }
+}
+
+test "plot script with a garbled two-tone table" {
+    lassign [plot_two_tone [file join $cases two_tone_garbled.dat]] status output
+    if {!$status || ![regexp {plots: .*two_tone_garbled.dat:5: .-20dBm. is not a number} $output]} {
+        error "status $status, output '$output'"
+    }
+}
+
+test "plot script with a two-tone table missing" {
+    lassign [plot_two_tone [file join $cases no_such_table.dat]] status output
+    if {!$status || ![regexp {plots: .*no_such_table.dat is missing} $output]} {
+        error "status $status, output '$output'"
+    }
 }
 
 puts "$passed passed, $failed failed"

@@ -1,0 +1,253 @@
+# Long runs on the Verilog-A model for make iip3 and make sweep: tclsh benches/model_records.tcl iip3|sweep MODEL_RUNS OUT RECORD
+
+set model_library 1
+source [file join [pwd] benches model.tcl]
+
+set corners {tt ss_hot ss_cold ff_cold}
+set single_dbm {}
+for {set dbm -50} {$dbm <= -14} {incr dbm} {
+    lappend single_dbm $dbm
+}
+set two_tone_dbm {}
+for {set dbm -50} {$dbm <= -14} {incr dbm 2} {
+    lappend two_tone_dbm $dbm
+}
+
+# A corner's folder of the model bench holds its fitted card and its compiled model.
+proc prepare {runs corner out} {
+    global dir
+    set source [file join $runs $corner]
+    foreach name {lna_model.spice lna.osdi} {
+        if {![file exists [file join $source $name]]} {
+            error "[file join $source $name] is missing: the model bench did not finish at $corner"
+        }
+    }
+    set dir [file normalize [file join $out work $corner]]
+    file delete -force $dir
+    file mkdir $dir
+    set channel [open [file join $source lna_model.spice] r]
+    set card [read $channel]
+    close $channel
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel [join [list "set num_threads=1" "set ngbehavior=hsa" \
+        "osdi [file normalize [file join $source lna.osdi]]"] \n]
+    close $channel
+    cd $dir
+    return $card
+}
+
+# Two-tone and single-tone sweeps of one corner: a table per band and a row of figures
+proc iip3_corner {runs corner out} {
+    global single_dbm two_tone_dbm root
+    set card [prepare $runs $corner $out]
+    set text [model_head "Single tone on the model" $card]
+    append text \n [tone_sources] \n [tone_control $single_dbm]
+    set gains [tone_gains [simulate single_tone $text] $single_dbm]
+
+    set figures [dict create]
+    foreach band {gnss ble} {
+        set outputs {}
+        foreach dbm $single_dbm gain [dict get $gains $band] {
+            lappend outputs [expr {$dbm + 20.0 * log10($gain)}]
+        }
+        dict set figures ip1db_$band [model::compression_point $single_dbm $outputs]
+
+        set output [simulate two_tone_$band [two_tone_deck $card $band $two_tone_dbm]]
+        set rows [two_tone_powers $output [llength $two_tone_dbm]]
+        set channel [open [file join $out ${corner}_$band.dat] w]
+        puts $channel "# pin_dbm pfund_dbm pim3_dbm, two tones 1 MHz apart, model at $corner, $band mode"
+        foreach dbm $two_tone_dbm row $rows {
+            puts $channel [format "%.1f %.4f %.4f" $dbm {*}$row]
+        }
+        close $channel
+
+        # intercept from the lowest point, and the product's slope over the lowest 10 dB
+        lassign [lindex $rows 0] fundamental third
+        dict set figures iip3_$band [model::intercept [lindex $two_tone_dbm 0] $fundamental $third]
+        set upper [lsearch -exact $two_tone_dbm [expr {[lindex $two_tone_dbm 0] + 10}]]
+        set slope [expr {([lindex $rows $upper 1] - $third) / 10.0}]
+        dict set figures slope_$band $slope
+    }
+    cd $root
+    return $figures
+}
+
+# S21, S11 and NF of the model from 0.1 to 10 GHz in both modes
+proc sweep_corner {runs corner out} {
+    global root
+    set card [prepare $runs $corner $out]
+    set text [model_head "Wideband sweep of the model" $card]
+    append text {
+vport1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
+vport2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
+vport3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
+vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+sp dec 100 0.1e9 10e9 0
+wrdata sweep_sp.dat s_1_1 s_2_1 s_3_3 s_4_3
+.endc
+.end}
+    simulate sweep_sp $text
+    set table [sparam::read_table [file join [pwd] sweep_sp.dat]]
+
+    set text [model_head "Wideband noise of the model" $card]
+    append text {
+vsource_gnss src_gnss 0 dc 0 ac 1
+rsource_gnss src_gnss in_gnss 50 noisy=0
+rload_gnss out_gnss 0 50 noisy=0
+vsource_ble src_ble 0 dc 0 ac 1
+rsource_ble src_ble in_ble 50 noisy=0
+rload_ble out_ble 0 50 noisy=0
+.control
+set num_threads=1
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+noise v(out_gnss) vsource_gnss dec 100 0.1e9 10e9
+setplot noise1
+let nf_gnss = 10*log10(1 + inoise_spectrum / (4*1.380649e-23*290*50))
+wrdata sweep_nf_gnss.dat nf_gnss
+noise v(out_ble) vsource_ble dec 100 0.1e9 10e9
+setplot noise3
+let nf_ble = 10*log10(1 + inoise_spectrum / (4*1.380649e-23*290*50))
+wrdata sweep_nf_ble.dat nf_ble
+.endc
+.end}
+    simulate sweep_noise $text
+    set noise_gnss [sparam::read_table [file join [pwd] sweep_nf_gnss.dat]]
+    set noise_ble [sparam::read_table [file join [pwd] sweep_nf_ble.dat]]
+
+    set channel [open [file join $out ${corner}_sweep.dat] w]
+    puts $channel "# frequency s21_gnss_db s11_gnss_db nf_gnss_db s21_ble_db s11_ble_db nf_ble_db, model at $corner"
+    foreach f [dict get $table frequency] s11g [sparam::column $table s_1_1] \
+            s21g [sparam::column $table s_2_1] s11b [sparam::column $table s_3_3] \
+            s21b [sparam::column $table s_4_3] nfg [sparam::column $noise_gnss nf_gnss] \
+            nfb [sparam::column $noise_ble nf_ble] {
+        puts $channel [format "%.6g %.4f %.4f %.4f %.4f %.4f %.4f" $f \
+            [expr {20.0 * log10([sparam::cabs $s21g])}] [expr {20.0 * log10([sparam::cabs $s11g])}] \
+            [lindex $nfg 0] \
+            [expr {20.0 * log10([sparam::cabs $s21b])}] [expr {20.0 * log10([sparam::cabs $s11b])}] \
+            [lindex $nfb 0]]
+    }
+    close $channel
+
+    # figures at the centres and at the other band's centre
+    set figures [dict create]
+    foreach {band s21 s11 noise f other} [list gnss s_2_1 s_1_1 $noise_gnss 1.575e9 2.45e9 \
+            ble s_4_3 s_3_3 $noise_ble 2.45e9 1.575e9] {
+        set gain [expr {20.0 * log10([sparam::cabs [nearest $table $s21 $f]])}]
+        dict set figures s21_$band $gain
+        dict set figures s11_$band [expr {20.0 * log10([sparam::cabs [nearest $table $s11 $f]])}]
+        dict set figures nf_$band [lindex [nearest $noise nf_$band $f] 0]
+        dict set figures rej_$band \
+            [expr {$gain - 20.0 * log10([sparam::cabs [nearest $table $s21 $other]])}]
+    }
+    cd $root
+    return $figures
+}
+
+# The point of a logarithmic sweep nearest a frequency, which must lie within 1.2 %
+proc nearest {table name frequency} {
+    set best ""
+    foreach f [dict get $table frequency] value [sparam::column $table $name] {
+        set distance [expr {abs(log($f / $frequency))}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set found $value
+        }
+    }
+    if {$best eq "" || $best > 0.012} {
+        error "[dict get $table path]: no point near $frequency Hz"
+    }
+    return $found
+}
+
+# reStructuredText record of every corner, failures too
+proc record {path title command runs columns results} {
+    set lines [list $title [string repeat = [string length $title]] "" \
+        "Generated by \`$command\` from the model bench's runs in $runs (model" \
+        "parameters fitted at each corner to the extracted core and banks, with bias, buffer and" \
+        "band_ctrl as schematic). Do not edit by hand." ""]
+    set widths {}
+    foreach column [concat Corner [dict keys $columns]] {
+        lappend widths [expr {max(14, [string length $column] + 2)}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    lappend lines $rule
+    lappend lines [join [lmap column [concat Corner [dict values $columns]] width $widths {
+        format "%-*s" $width $column}] " "]
+    lappend lines $rule
+    set failures {}
+    dict for {corner result} $results {
+        lassign $result status figures
+        if {$status ne "ok"} {
+            lappend lines [join [concat [list [format "%-*s" [lindex $widths 0] $corner]] \
+                [lmap key [dict keys $columns] width [lrange $widths 1 end] {
+                    format "%-*s" $width failed}]] " "]
+            lappend failures "$corner: $figures"
+            continue
+        }
+        set cells [list [format "%-*s" [lindex $widths 0] $corner]]
+        foreach key [dict keys $columns] width [lrange $widths 1 end] {
+            lappend cells [format "%-*.2f" $width [dict get $figures $key]]
+        }
+        lappend lines [join $cells " "]
+    }
+    lappend lines $rule ""
+    if {[llength $failures] > 0} {
+        lappend lines "Failed runs:" ""
+        foreach failure $failures {
+            lappend lines "- $failure"
+        }
+        lappend lines ""
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    llength $failures
+}
+
+proc main_records {argv} {
+    global corners root
+    if {[llength $argv] != 4 || [lindex $argv 0] ni {iip3 sweep}} {
+        error "usage: tclsh benches/model_records.tcl iip3|sweep MODEL_RUNS OUT RECORD"
+    }
+    lassign $argv mode given out record
+    set runs [file normalize $given]
+    set out [file normalize $out]
+    set record [file normalize $record]
+    file mkdir $out
+    set results [dict create]
+    foreach corner $corners {
+        if {[catch {${mode}_corner $runs $corner $out} figures]} {
+            cd $root
+            dict set results $corner [list failed $figures]
+            puts stderr "$mode $corner: $figures"
+        } else {
+            dict set results $corner [list ok $figures]
+        }
+    }
+    if {$mode eq "iip3"} {
+        set columns [dict create iip3_gnss "IIP3 GNSS dBm" ip1db_gnss "IP1dB GNSS dBm" \
+            slope_gnss "IM3 slope GNSS" iip3_ble "IIP3 BLE dBm" ip1db_ble "IP1dB BLE dBm" \
+            slope_ble "IM3 slope BLE"]
+        set title "Two-tone IIP3 and 1 dB compression of the model"
+    } else {
+        set columns [dict create s21_gnss "S21 GNSS dB" s11_gnss "S11 GNSS dB" nf_gnss "NF GNSS dB" \
+            rej_gnss "Rej GNSS dB" s21_ble "S21 BLE dB" s11_ble "S11 BLE dB" nf_ble "NF BLE dB" \
+            rej_ble "Rej BLE dB"]
+        set title "Wideband sweep of the model at the band centres"
+    }
+    set failed [record $record $title "make $mode" $given $columns $results]
+    if {$failed > 0} {
+        error "$failed corners failed, recorded in $record"
+    }
+}
+
+if {[catch {main_records $argv} message]} {
+    puts stderr "model_records: $message"
+    exit 1
+}

@@ -1,0 +1,193 @@
+# Parameters of the Verilog-A model (models/lna.va) from the block runs of one corner
+
+source [file join [file dirname [info script]] sparam.tcl]
+
+namespace eval model {
+    variable pi [expr {acos(-1.0)}]
+    variable boltzmann 1.380649e-23
+}
+
+# Input match as a series R, L and C that holds Zin at the centre and its slope, taken from
+# the points one step either side:
+#   X = w L - 1 / (w C),  dX/dw = L + 1 / (w^2 C)
+# A slope that no positive L and C can give (a falling reactance) is an error, because the
+# port, its sign or the band is then wrong.
+proc model::series_rlc {table name centre step {z0 50.0}} {
+    variable pi
+    lassign [sparam::impedance [sparam::at $table $name $centre] $z0] resistance reactance
+    lassign [sparam::impedance [sparam::at $table $name [expr {$centre - $step}]] $z0] - below
+    lassign [sparam::impedance [sparam::at $table $name [expr {$centre + $step}]] $z0] - above
+    set w [expr {2.0 * $pi * $centre}]
+    set slope [expr {($above - $below) / (2.0 * $pi * 2.0 * $step)}]
+    set inductance [expr {($reactance / $w + $slope) / 2.0}]
+    set elastance [expr {$w * $w * ($slope - $reactance / $w) / 2.0}]
+    if {$resistance <= 0.0} {
+        error "[dict get $table path]: $name at $centre Hz has a resistance of $resistance ohm"
+    }
+    if {$inductance <= 0.0 || $elastance <= 0.0} {
+        error "[dict get $table path]: $name at $centre Hz is no series RLC\
+            (X = $reactance ohm, dX/dw = $slope H)"
+    }
+    dict create r $resistance l $inductance c [expr {1.0 / $elastance}]
+}
+
+# T = v(gate) / a of the fitted input, a being the incident wave: 2 Zc / (z0 + Zin)
+proc model::input_transfer {rlc frequency {z0 50.0}} {
+    variable pi
+    set w [expr {2.0 * $pi * $frequency}]
+    set zc [list 0.0 [expr {-2.0 / ($w * [dict get $rlc c])}]]
+    set zin [list [expr {$z0 + [dict get $rlc r]}] \
+        [expr {$w * [dict get $rlc l] - 1.0 / ($w * [dict get $rlc c])}]]
+    sparam::cdiv $zc $zin
+}
+
+# The tank is what S21 holds beyond the input transfer: H = S21 / T. Its centre is the
+# peak of |H| between low and high, and its Q is the centre over the 3 dB width, read by
+# linear interpolation. Both 3 dB points must lie inside the sweep.
+proc model::tank {table name rlc low high {z0 50.0}} {
+    set frequencies {}
+    set magnitudes {}
+    foreach f [dict get $table frequency] s21 [sparam::column $table $name] {
+        lappend frequencies $f
+        lappend magnitudes [sparam::cabs [sparam::cdiv $s21 [input_transfer $rlc $f $z0]]]
+    }
+    set peak -1
+    set index 0
+    foreach f $frequencies m $magnitudes {
+        if {$f >= $low && $f <= $high && ($peak < 0 || $m > [lindex $magnitudes $peak])} {
+            set peak $index
+        }
+        incr index
+    }
+    if {$peak < 0} {
+        error "[dict get $table path]: no point of $name between $low and $high Hz"
+    }
+    if {$peak == 0 || $peak == [llength $frequencies] - 1} {
+        error "[dict get $table path]: the tank peak of $name is at the edge of the sweep"
+    }
+    set level [expr {[lindex $magnitudes $peak] / sqrt(2.0)}]
+    set lower [crossing $frequencies $magnitudes $peak -1 $level]
+    set upper [crossing $frequencies $magnitudes $peak 1 $level]
+    if {$lower eq "" || $upper eq ""} {
+        error "[dict get $table path]: a 3 dB point of the tank in $name lies outside the sweep"
+    }
+    set centre [lindex $frequencies $peak]
+    dict create f $centre q [expr {$centre / ($upper - $lower)}]
+}
+
+# First frequency from the peak, walking by direction, at which the magnitude falls to level
+proc model::crossing {frequencies magnitudes peak direction level} {
+    set index $peak
+    while {1} {
+        set next [expr {$index + $direction}]
+        if {$next < 0 || $next >= [llength $frequencies]} {
+            return ""
+        }
+        set m0 [lindex $magnitudes $index]
+        set m1 [lindex $magnitudes $next]
+        if {$m1 <= $level} {
+            set f0 [lindex $frequencies $index]
+            set f1 [lindex $frequencies $next]
+            return [expr {$f0 + ($f1 - $f0) * ($m0 - $level) / ($m0 - $m1)}]
+        }
+        set index $next
+    }
+}
+
+# Third-order coefficient of y = x + a3 x^3 at the gate, from the fundamental gain at
+# several input amplitudes: gain = g0 (1 + 3/4 a3 (|T| A)^2), a straight line in A^2. The
+# amplitudes are of the incident wave in volts, the gains linear.
+proc model::cubic {amplitudes gains transfer} {
+    set count [llength $amplitudes]
+    if {$count < 2 || $count != [llength $gains]} {
+        error "the cubic needs two or more amplitudes, each with its gain"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach a $amplitudes g $gains {
+        if {![string is double -strict $a] || ![string is double -strict $g] || $g <= 0.0} {
+            error "amplitude '$a' or gain '$g' is not a positive number"
+        }
+        set x [expr {$a * $a}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $g}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $g}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0.0} {
+        error "the amplitudes are all the same"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    set g0 [expr {($sy - $slope * $sx) / $count}]
+    set t2 [expr {[sparam::cabs $transfer] ** 2}]
+    expr {4.0 / 3.0 * $slope / ($g0 * $t2)}
+}
+
+# Input IIP3 in dBm available, of a cubic at the gate behind the transfer T:
+# A_IP3^2 = 4 / (3 |a3| |T|^2), P = A^2 / (2 z0)
+proc model::iip3_dbm {a3 transfer {z0 50.0}} {
+    if {$a3 == 0.0} {
+        error "a3 is zero, so there is no intercept"
+    }
+    set t2 [expr {[sparam::cabs $transfer] ** 2}]
+    set amplitude2 [expr {4.0 / (3.0 * abs($a3) * $t2)}]
+    expr {10.0 * log10($amplitude2 / (2.0 * $z0) / 1e-3)}
+}
+
+# Incident-wave amplitude in volts of an available power in dBm
+proc model::amplitude {dbm {z0 50.0}} {
+    expr {sqrt(2.0 * $z0 * 1e-3 * pow(10.0, $dbm / 10.0))}
+}
+
+proc model::phase_deg {value} {
+    variable pi
+    lassign $value re im
+    expr {atan2($im, $re) * 180.0 / $pi}
+}
+
+# The .model card of one corner
+proc model::card {name parameters} {
+    set lines [list ".model $name lna"]
+    foreach key [lsort [dict keys $parameters]] {
+        lappend lines [format "+ %s=%.9g" $key [dict get $parameters $key]]
+    }
+    join $lines \n
+}
+
+# Input intercept in dBm from one two-tone point: IIP3 = Pin + (Pfund - Pim3) / 2
+proc model::intercept {input fundamental third} {
+    if {$third >= $fundamental} {
+        error "the third-order product ($third dBm) is not below the fundamental ($fundamental dBm)"
+    }
+    expr {$input + ($fundamental - $third) / 2.0}
+}
+
+# Input 1 dB compression point: the first input power at which the gain has fallen 1 dB
+# under that of the lowest power, by linear interpolation between points
+proc model::compression_point {inputs outputs} {
+    if {[llength $inputs] < 2 || [llength $inputs] != [llength $outputs]} {
+        error "compression needs two or more input powers, each with its output power"
+    }
+    set previous_input ""
+    foreach input $inputs output $outputs {
+        set gain [expr {$output - $input}]
+        if {$previous_input eq ""} {
+            set small_signal $gain
+        } else {
+            if {$input <= $previous_input} {
+                error "input powers must rise ($previous_input then $input dBm)"
+            }
+            set drop [expr {$small_signal - $gain}]
+            if {$drop >= 1.0} {
+                return [expr {$previous_input + ($input - $previous_input) \
+                    * (1.0 - $previous_drop) / ($drop - $previous_drop)}]
+            }
+        }
+        set previous_input $input
+        set previous_drop [expr {$small_signal - $gain}]
+    }
+    error "the gain falls by less than 1 dB up to $previous_input dBm"
+}
