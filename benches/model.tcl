@@ -16,6 +16,7 @@ if {![info exists ::model_library]} {
 }
 
 set centre [dict create gnss 1.575e9 ble 2.45e9]
+set edges [dict create gnss {1.565e9 1.585e9} ble {2.4e9 2.48e9}]
 # the half of the sweep in which each mode's tank peak is sought
 set halves [dict create gnss {1.2e9 2.0e9} ble {2.0e9 3.0e9}]
 
@@ -27,7 +28,9 @@ set stop 11.1e-9
 set step 10e-12
 
 # Available powers of the single-tone sweep for a3, and of the comparison tone
-set sweep_dbm {-36 -33 -30}
+# The sweep stays under about 0.5 dB of compression in BLE mode, where the gain is highest:
+# at -30 dBm the BLE gain was 3 dB down and the gate past the peak of the fitted cubic.
+set sweep_dbm {-48 -45 -42 -39}
 set compare_dbm -40
 
 # Run one deck in the run folder, and fail on any error that ngspice reports
@@ -207,7 +210,7 @@ proc dbm {amplitude} {
 }
 
 proc fit_corner {} {
-    global centre halves sweep_dbm dir
+    global centre edges halves sweep_dbm dir
 
     # S-parameters of both modes, 5 MHz apart so that both centres are points
     set text [transistor_head "S-parameters of the LNA for the model"]
@@ -258,7 +261,7 @@ print nf_ble_db
     set parameters [dict create]
     foreach {band s11 s21} {gnss s_1_1 s_2_1 ble s_3_3 s_4_3} {
         set f [dict get $centre $band]
-        set rlc [model::series_rlc $table $s11 $f 5e6]
+        set rlc [model::series_rlc $table $s11 $f {*}[dict get $edges $band]]
         lassign [dict get $halves $band] low high
         set tank [model::tank $table $s21 $rlc $low $high]
         set s21_centre [sparam::at $table $s21 $f]
@@ -301,10 +304,6 @@ proc main {} {
 
     set parameters [fit_corner]
     set card [model::card lna_model $parameters]
-    set channel [open [file join $dir lna_model.spice] w]
-    puts $channel "* Model parameters at $env(SIGNOFF_CORNER), fitted by benches/model.tcl"
-    puts $channel $card
-    close $channel
 
     # the comparison: a -40 dBm tone through the transistors and through the model
     set text [transistor_head "A -40 dBm tone through the LNA"]
@@ -334,6 +333,13 @@ proc main {} {
         lassign [lindex [two_tone_powers $output 1] 0] fundamental third
         puts [format "iip3_%s_dbm = %.3f" $band [model::intercept $input $fundamental $third]]
     }
+
+    # The card is written last, so that make iip3 and make sweep find none for a corner
+    # whose bench failed.
+    set channel [open [file join $dir lna_model.spice] w]
+    puts $channel "* Model parameters at $env(SIGNOFF_CORNER), fitted by benches/model.tcl"
+    puts $channel $card
+    close $channel
 
     dict for {name value} $parameters {
         if {[string match a3_* $name] || [string match nf_* $name] || [string match qtank_* $name]} {

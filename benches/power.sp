@@ -33,6 +33,8 @@ let power_gnss_mw = 1000 * power_gnss_w
 let power_ble_mw = 1000 * power_ble_w
 let total_mw = max(power_gnss_mw, power_ble_mw)
 let mode_difference_ua = 1e6 * abs(supply_gnss_a - supply_ble_a)
-print power_gnss_mw power_ble_mw total_mw mode_difference_ua
+let supply_gnss_ma = 1000 * supply_gnss_a
+let supply_ble_ma = 1000 * supply_ble_a
+print power_gnss_mw power_ble_mw total_mw mode_difference_ua supply_gnss_ma supply_ble_ma
 .endc
 .end

@@ -7,26 +7,31 @@ namespace eval model {
     variable boltzmann 1.380649e-23
 }
 
-# Input match as a series R, L and C that holds Zin at the centre and its slope, taken from
-# the points one step either side:
-#   X = w L - 1 / (w C),  dX/dw = L + 1 / (w^2 C)
-# A slope that no positive L and C can give (a falling reactance) is an error, because the
-# port, its sign or the band is then wrong.
-proc model::series_rlc {table name centre step {z0 50.0}} {
+# Input match as a series R, L and C. R is the resistance at the centre, and L and C give
+# the reactance at the two band edges exactly:
+#   X = w L - 1 / (w C)
+# A fit that needs a negative L or C (a reactance that falls with frequency) is an error,
+# because the port, its sign or the band is then wrong.
+proc model::series_rlc {table name centre low high {z0 50.0}} {
     variable pi
-    lassign [sparam::impedance [sparam::at $table $name $centre] $z0] resistance reactance
-    lassign [sparam::impedance [sparam::at $table $name [expr {$centre - $step}]] $z0] - below
-    lassign [sparam::impedance [sparam::at $table $name [expr {$centre + $step}]] $z0] - above
-    set w [expr {2.0 * $pi * $centre}]
-    set slope [expr {($above - $below) / (2.0 * $pi * 2.0 * $step)}]
-    set inductance [expr {($reactance / $w + $slope) / 2.0}]
-    set elastance [expr {$w * $w * ($slope - $reactance / $w) / 2.0}]
+    lassign [sparam::impedance [sparam::at $table $name $centre] $z0] resistance -
+    lassign [sparam::impedance [sparam::at $table $name $low] $z0] - below
+    lassign [sparam::impedance [sparam::at $table $name $high] $z0] - above
+    if {$high <= $low} {
+        error "band edges $low and $high Hz are not in order"
+    }
+    set w1 [expr {2.0 * $pi * $low}]
+    set w2 [expr {2.0 * $pi * $high}]
+    # w1 L - E / w1 = X1 and w2 L - E / w2 = X2, with E = 1 / C
+    set determinant [expr {-$w1 / $w2 + $w2 / $w1}]
+    set inductance [expr {(-$below / $w2 + $above / $w1) / $determinant}]
+    set elastance [expr {($w1 * $above - $w2 * $below) / $determinant}]
     if {$resistance <= 0.0} {
         error "[dict get $table path]: $name at $centre Hz has a resistance of $resistance ohm"
     }
     if {$inductance <= 0.0 || $elastance <= 0.0} {
-        error "[dict get $table path]: $name at $centre Hz is no series RLC\
-            (X = $reactance ohm, dX/dw = $slope H)"
+        error "[dict get $table path]: $name from $low to $high Hz is no series RLC\
+            (X from $below to $above ohm)"
     }
     dict create r $resistance l $inductance c [expr {1.0 / $elastance}]
 }
@@ -62,8 +67,11 @@ proc model::tank {table name rlc low high {z0 50.0}} {
     if {$peak < 0} {
         error "[dict get $table path]: no point of $name between $low and $high Hz"
     }
-    if {$peak == 0 || $peak == [llength $frequencies] - 1} {
-        error "[dict get $table path]: the tank peak of $name is at the edge of the sweep"
+    set f [lindex $frequencies $peak]
+    if {$peak == 0 || $peak == [llength $frequencies] - 1
+            || [lindex $frequencies $peak-1] < $low || [lindex $frequencies $peak+1] > $high} {
+        error "[dict get $table path]: the tank peak of $name is at $f Hz, on the edge of\
+            the $low to $high Hz that it is sought in"
     }
     set level [expr {[lindex $magnitudes $peak] / sqrt(2.0)}]
     set lower [crossing $frequencies $magnitudes $peak -1 $level]
@@ -96,7 +104,9 @@ proc model::crossing {frequencies magnitudes peak direction level} {
 
 # Third-order coefficient of y = x + a3 x^3 at the gate, from the fundamental gain at
 # several input amplitudes: gain = g0 (1 + 3/4 a3 (|T| A)^2), a straight line in A^2. The
-# amplitudes are of the incident wave in volts, the gains linear.
+# amplitudes are of the incident wave in volts, the gains linear. The sweep must stay where
+# the cubic holds: every gain within 0.05 dB of the line, and every gate amplitude under the
+# peak of the cubic, sqrt(1 / (3 |a3|)).
 proc model::cubic {amplitudes gains transfer} {
     set count [llength $amplitudes]
     if {$count < 2 || $count != [llength $gains]} {
@@ -123,7 +133,19 @@ proc model::cubic {amplitudes gains transfer} {
     set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
     set g0 [expr {($sy - $slope * $sx) / $count}]
     set t2 [expr {[sparam::cabs $transfer] ** 2}]
-    expr {4.0 / 3.0 * $slope / ($g0 * $t2)}
+    set a3 [expr {4.0 / 3.0 * $slope / ($g0 * $t2)}]
+
+    foreach a $amplitudes g $gains {
+        set line [expr {$g0 + $slope * $a * $a}]
+        if {$line <= 0.0 || abs(20.0 * log10($g / $line)) > 0.05} {
+            error "the gain at [format %.4g $a] V is [format %.3f [expr {20.0 * log10($g)}]] dB,\
+                off the cubic's line by more than 0.05 dB"
+        }
+        if {$a3 < 0.0 && [sparam::cabs $transfer] * $a >= sqrt(-1.0 / (3.0 * $a3))} {
+            error "the gate amplitude at [format %.4g $a] V is past the peak of the cubic"
+        }
+    }
+    return $a3
 }
 
 # Input IIP3 in dBm available, of a cubic at the gate behind the transfer T:

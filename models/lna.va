@@ -6,7 +6,7 @@
 module lna(rfin, rfout, gnd);
     inout rfin, rfout, gnd;
     electrical rfin, rfout, gnd;
-    electrical mid, gate_noise, p, q;
+    electrical mid, gate_noise, p, q, lag;
 
     // band = 0 picks GNSS, 1 picks BLE, as the BAND pin does
     (*type="instance"*) parameter integer band = 0 from [0:1];
@@ -38,7 +38,7 @@ module lna(rfin, rfout, gnd);
 
     real fc, gain_db, phase, ftank, qtank, rin, lin, cin, nf_db, a3;
     real w, xl, xc, tr_re, tr_im, den, ratio_re, ratio_im;
-    real nu, hp_re, hp_im, target_re, target_im, z_re, z_im, k1, k2;
+    real nu, hp_re, hp_im, target_re, target_im, z_re, z_im, scale, shift, sign, tau;
     real t_mag2, noise_density, x, x_top, y;
 
     analog begin
@@ -71,8 +71,10 @@ module lna(rfin, rfout, gnd);
         hp_re = nu * nu / (qtank * qtank) / den;
         hp_im = nu / qtank * (1.0 - nu * nu) / den;
 
-        // Output weights so that S21 at the centre is the gain and phase given:
-        // k1 + k2 / s = S21 / (T Hp), and 1 / s = -j / nu.
+        // What is left at the centre after T and Hp, Z = S21 / (T Hp), is taken by a gain,
+        // a sign and a first-order all-pass (1 - s tau) / (1 + s tau), whose phase runs from
+        // 0 to -180 degrees. The all-pass keeps the tank's skirts, where a quadrature tap
+        // of the tank would leave a flat floor far from the band.
         target_re = pow(10.0, gain_db / 20.0) * cos(phase);
         target_im = pow(10.0, gain_db / 20.0) * sin(phase);
         ratio_re = tr_re * hp_re - tr_im * hp_im;
@@ -80,8 +82,14 @@ module lna(rfin, rfout, gnd);
         den = ratio_re * ratio_re + ratio_im * ratio_im;
         z_re = (target_re * ratio_re + target_im * ratio_im) / den;
         z_im = (target_im * ratio_re - target_re * ratio_im) / den;
-        k1 = z_re;
-        k2 = -nu * z_im;
+        scale = sqrt(z_re * z_re + z_im * z_im);
+        shift = atan2(z_im, z_re);
+        if (shift > 0.0) begin
+            sign = -1.0;
+            shift = shift - `M_PI;
+        end else
+            sign = 1.0;
+        tau = tan(-shift / 2.0) / w;
 
         // input match, series R, L and C, with v(mid) standing for the gate
         V(rfin, mid) <+ rin * I(rfin, mid) + lin * ddt(I(rfin, mid));
@@ -105,11 +113,15 @@ module lna(rfin, rfout, gnd);
                 y = -2.0 * x_top / 3.0;
         end
 
-        // tank, a second-order band-pass with states p and q in quadrature
+        // tank, a second-order band-pass, with q the integral of p
         I(p, gnd) <+ ddt(V(p, gnd)) / (2.0 * `M_PI * ftank) + (V(p, gnd) - y) / qtank + V(q, gnd);
         I(q, gnd) <+ ddt(V(q, gnd)) / (2.0 * `M_PI * ftank) - V(p, gnd);
 
+        // all-pass, 2 / (1 + s tau) - 1, from a first-order lag
+        I(lag, gnd) <+ tau * ddt(V(lag, gnd)) + V(lag, gnd) - V(p, gnd);
+
         // matched z0 output, whose open-circuit voltage is twice the outgoing wave
-        I(rfout, gnd) <+ (V(rfout, gnd) - 2.0 * (k1 * V(p, gnd) + k2 * V(q, gnd))) / z0;
+        I(rfout, gnd) <+ (V(rfout, gnd)
+            - 2.0 * sign * scale * (2.0 * V(lag, gnd) - V(p, gnd))) / z0;
     end
 endmodule

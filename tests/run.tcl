@@ -315,14 +315,14 @@ proc synthetic {r l c ftank q g {low 1.2e9} {high 3.0e9}} {
 }
 
 test "series RLC from S11 at 1.575 GHz" {
-    set rlc [model::series_rlc [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0] s_1_1 1.575e9 5e6]
+    set rlc [model::series_rlc [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0] s_1_1 1.575e9 1.565e9 1.585e9]
     near [dict get $rlc r] 28.0 1e-6
     near [dict get $rlc l] 9.3e-9 1e-3
     near [dict get $rlc c] 0.96e-12 1e-3
 }
 
 test "series RLC from S11 at 2.45 GHz" {
-    set rlc [model::series_rlc [synthetic 38.0 10.7e-9 0.39e-12 2.5e9 5.0 6.0] s_1_1 2.45e9 5e6]
+    set rlc [model::series_rlc [synthetic 38.0 10.7e-9 0.39e-12 2.5e9 5.0 6.0] s_1_1 2.45e9 2.4e9 2.48e9]
     near [dict get $rlc r] 38.0 1e-6
     near [dict get $rlc l] 10.7e-9 1e-3
     near [dict get $rlc c] 0.39e-12 1e-3
@@ -331,12 +331,12 @@ test "series RLC from S11 at 2.45 GHz" {
 test "flipped reactance is no series RLC" {
     set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0]
     dict set table values s_1_1 [lmap value [dict get $table values s_1_1] {sparam::conj $value}]
-    fails {model::series_rlc $table s_1_1 1.575e9 5e6} {is no series RLC}
+    fails {model::series_rlc $table s_1_1 1.575e9 1.565e9 1.585e9} {is no series RLC}
 }
 
 test "tank centre and Q" {
     set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 6.0 4.0]
-    set rlc [model::series_rlc $table s_1_1 1.575e9 5e6]
+    set rlc [model::series_rlc $table s_1_1 1.575e9 1.565e9 1.585e9]
     set tank [model::tank $table s_2_1 $rlc 1.2e9 2.0e9]
     near [dict get $tank f] 1.6e9 1e-9
     near [dict get $tank q] 6.0 0.01
@@ -344,14 +344,20 @@ test "tank centre and Q" {
 
 test "tank Q of 3 is not read as 6" {
     set table [synthetic 38.0 10.7e-9 0.39e-12 2.5e9 3.0 6.0]
-    set rlc [model::series_rlc $table s_1_1 2.45e9 5e6]
+    set rlc [model::series_rlc $table s_1_1 2.45e9 2.4e9 2.48e9]
     near [dict get [model::tank $table s_2_1 $rlc 2.0e9 3.0e9] q] 3.0 0.01
 }
 
 test "tank wider than the sweep" {
     set table [synthetic 28.0 9.3e-9 0.96e-12 1.6e9 0.8 4.0]
-    set rlc [model::series_rlc $table s_1_1 1.575e9 5e6]
+    set rlc [model::series_rlc $table s_1_1 1.575e9 1.565e9 1.585e9]
     fails {model::tank $table s_2_1 $rlc 1.2e9 2.0e9} {3 dB point .* outside the sweep}
+}
+
+test "tank peak on the edge of its half" {
+    set table [synthetic 28.0 9.3e-9 0.96e-12 2.2e9 6.0 4.0]
+    set rlc [model::series_rlc $table s_1_1 1.575e9 1.565e9 1.585e9]
+    fails {model::tank $table s_2_1 $rlc 1.2e9 2.0e9} {on the edge of the 1.2e9 to 2.0e9 Hz}
 }
 
 # gains of g0 (1 + 3/4 a3 (|T| A)^2) at three amplitudes
@@ -368,6 +374,21 @@ test "a3 from a power sweep" {
 test "a3 with the sweep given from the top" {
     set amplitudes {0.01 0.005 0.007}
     near [model::cubic $amplitudes [compressed -150.0 {2.5 0.0} $amplitudes] {2.5 0.0}] -150.0 1e-6
+}
+
+test "a3 from gains off the cubic's line" {
+    # 0.2 dB under the line at the top amplitude, as a clipping stage gives
+    set amplitudes {0.002 0.003 0.004 0.005}
+    set gains [compressed -300.0 {2.0 0.0} $amplitudes]
+    lset gains end [expr {[lindex $gains end] * pow(10.0, -0.2 / 20.0)}]
+    fails {model::cubic $amplitudes $gains {2.0 0.0}} {off the cubic's line}
+}
+
+test "a3 from a sweep past the peak of the cubic" {
+    # |T| A reaches 0.04 V, and the peak of the cubic is at 0.033 V
+    set amplitudes {0.005 0.01 0.02}
+    fails {model::cubic $amplitudes [compressed -300.0 {2.0 0.0} $amplitudes] {2.0 0.0}} \
+        {past the peak of the cubic}
 }
 
 test "a3 from one amplitude" {
@@ -523,6 +544,47 @@ test "model IIP3 from two tones matches its a3" {
     set measured [model::intercept $input $fundamental $third]
     if {abs($measured - $expected) > 0.2} {
         error "two tones read $measured dBm, a3 gives $expected dBm"
+    }
+}
+
+test "model past the peak of its cubic" {
+    # A single tone at 1.575 GHz drives the gate to twice the peak of the cubic. The
+    # fundamental of the clamped cubic, y = x - 300 x^3 held at 2/3 of x_top beyond x_top,
+    # is summed here over one period, and the model must give it times the tank's gain.
+    set rlc [dict create r 28.0 l 9.3e-9 c 0.96e-12]
+    set transfer [sparam::cabs [model::input_transfer $rlc 1.575e9]]
+    set top [expr {sqrt(1.0 / 900.0)}]
+    set gate [expr {2.0 * $top}]
+    set incident [expr {$gate / $transfer}]
+    set sum 0.0
+    set steps 20000
+    for {set step 0} {$step < $steps} {incr step} {
+        set angle [expr {2.0 * acos(-1.0) * ($step + 0.5) / $steps}]
+        set x [expr {$gate * sin($angle)}]
+        if {$x > $top} {
+            set y [expr {2.0 * $top / 3.0}]
+        } elseif {$x < -$top} {
+            set y [expr {-2.0 * $top / 3.0}]
+        } else {
+            set y [expr {$x - 300.0 * $x ** 3}]
+        }
+        set sum [expr {$sum + $y * sin($angle)}]
+    }
+    set fundamental [expr {2.0 * $sum / $steps}]
+    set expected [expr {pow(10.0, 20.0 / 20.0) * $incident * $fundamental / $gate}]
+    set emf [expr {2.0 * $incident}]
+    set output [run_model clamp [join [list "nlna in out 0 lna_model band=0" \
+        "vtone tone 0 dc 0 sin(0 $emf 1.575e9 0)" "rsource tone in 50" "rload out 0 50" \
+        .control "tran 1p 20.3174603n 0 5p" \
+        "let wave = 6.283185307179586 * 1.575e9 * time" \
+        "let in_phase = v(out) * sin(wave)" "let quadrature = v(out) * cos(wave)" \
+        "meas tran sum_i integ in_phase from=10.1587302n to=20.3174603n" \
+        "meas tran sum_q integ quadrature from=10.1587302n to=20.3174603n" \
+        "let amplitude = 2 * sqrt(sum_i^2 + sum_q^2) / 10.1587302n" "print amplitude" \
+        "meas tran mean avg v(out) from=10.1587302n to=20.3174603n" .endc] \n]]
+    near [value $output amplitude] $expected 0.01
+    if {abs([value $output mean]) > 0.01 * $expected} {
+        error "the output has a mean of [value $output mean] V, so the clamp is not odd"
     }
 }
 
