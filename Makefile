@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/lna.toml
 
-.PHONY: test check layout sim review model-runs iip3 sweep plots clean
+.PHONY: test check layout sim review model-runs iip3 sweep plots large datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/lna_core.gds build/layout/bank_in.gds build/layout/bank_load.gds
@@ -64,6 +64,7 @@ model-runs: layout
 # two tones 1 MHz apart and a single tone on the model, recorded in doc/iip3.rst
 iip3: model-runs
 	tclsh benches/model_records.tcl iip3 $(MODEL_RUNS)/spec/model build/iip3 doc/iip3.rst
+	$(SIM) two_tone --corner tt --samples 0 --out build/two_tone
 
 # S21, S11 and NF of the model from 0.1 to 10 GHz, recorded in doc/sweep.rst
 sweep: model-runs
@@ -76,6 +77,23 @@ CURVES := $(addprefix build/plots/spec/curves/,tt ss_hot ss_cold ff_cold)
 plots: layout iip3
 	$(SIM) curves --corner $(CORNERS) --samples 0 -j 2 --out build/plots
 	tclsh doc/plots.tcl -plots $(PLOTS) -scratch build/plots/scratch $(CURVES)
+
+# large-signal runs on the whole LNA, recorded in doc/large_signal.rst
+# Each run writes its exit status beside its log, and the record lists a failed run as such.
+LARGE_RUNS := compression:tt overload:ff_cold
+
+large: layout
+	rm -rf build/large && mkdir -p build/large
+	for run in $(LARGE_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run##*:}; \
+	    ( $(SIM) $$bench --corner $$corner --samples 0 --out build/large/$$bench \
+	        > build/large/$$bench.log 2>&1; echo $$? > build/large/$$bench.status ) & \
+	done; wait
+	tclsh benches/large_record.tcl build/large doc/large_signal.rst $(LARGE_RUNS)
+
+# runs behind the datasheet's figures that no row holds, at every corner
+datasheet: layout
+	$(SIM) power timing --corner $(CORNERS) --samples 0 -j 2 --out build/datasheet
 
 clean:
 	rm -rf build

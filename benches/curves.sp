@@ -57,18 +57,6 @@ meas sp curve_s21_ble_db find s21_ble_db at=2.45e9
 let sp_points = length(frequency)
 print sp_points
 
-* S-parameters, 0.1 to 10 GHz, beside the model's wideband sweep
-sp dec 50 0.1e9 10e9 0
-let s21_gnss_db = db(s_2_1)
-let s11_gnss_db = db(s_1_1)
-let s21_ble_db = db(s_4_3)
-let s11_ble_db = db(s_3_3)
-wrdata curves_wide.dat s21_gnss_db s11_gnss_db s21_ble_db s11_ble_db
-meas sp wide_s21_gnss_100mhz_db find s21_gnss_db at=0.1e9
-meas sp wide_s21_ble_100mhz_db find s21_ble_db at=0.1e9
-meas sp wide_s21_gnss_10ghz_db find s21_gnss_db at=10e9
-meas sp wide_s21_ble_10ghz_db find s21_ble_db at=10e9
-
 * noise figure, 1.2 to 3.0 GHz in 5 MHz steps
 * F = 1 + input-referred noise of the LNA over 4 k 290 K 50 ohm. meas does not work on a
 * noise plot, so the centres are read by index (point 75 is 1.575 GHz, point 250 2.45 GHz).
@@ -88,5 +76,18 @@ let nf_gnss_db = noise1.nf_gnss_db
 wrdata curves_noise.dat nf_gnss_db nf_ble_db
 let noise_points = length(frequency)
 print noise_points
+
+* S-parameters, 0.1 to 10 GHz, beside the model's wideband sweep
+* It runs last because an sp run before them was seen to move the names of the noise plots.
+sp dec 50 0.1e9 10e9 0
+let s21_gnss_db = db(s_2_1)
+let s11_gnss_db = db(s_1_1)
+let s21_ble_db = db(s_4_3)
+let s11_ble_db = db(s_3_3)
+wrdata curves_wide.dat s21_gnss_db s11_gnss_db s21_ble_db s11_ble_db
+meas sp wide_s21_gnss_100mhz_db find s21_gnss_db at=0.1e9
+meas sp wide_s21_ble_100mhz_db find s21_ble_db at=0.1e9
+meas sp wide_s21_gnss_10ghz_db find s21_gnss_db at=10e9
+meas sp wide_s21_ble_10ghz_db find s21_ble_db at=10e9
 .endc
 .end

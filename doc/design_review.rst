@@ -186,7 +186,75 @@ The changed plan, reviewed
 Checked and found sound in the first circuit: the off-state bank held its capacitance under
 0 dBm on the schematic (1.80 % at tt), the least K from RFIN to RFOUT with ideal pins, and the
 noise bench's method (a noiseless source with its 290 K noise added). Known and kept pending:
-M2's drain-source stress under 0 dBm, and band changes that settle in 1.2 to 2.0 us against
-the 1 us aimed for. With the extracted core and banks the off-state shift under 0 dBm now
-reads up to 15.3 % (bankls, ff_cold) against 0.2 % on the schematic at tt, which stands in
-signoff/pending while its cause in the drawn bank is found.
+M2's drain-source stress under 0 dBm. Band changes settled in 1.2 to 2.0 us against the 1 us
+aimed for, and after the band_ctrl divider was cut to 9.3 kohm the off stacks settle in
+0.66 us at worst (bank_op, see the failure notes). With the extracted core and banks the
+off-state shift under 0 dBm reads up to 14.9 % (bankls, ff_cold) against 0.2 % on the
+schematic at tt, which stands in signoff/pending while its cause in the drawn bank is found.
+
+The model, reviewed
+-------------------
+
+The Verilog-A model, its fitting bench and the make targets on it were read and run as a
+review of their own, by working cases through them at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R18
+     - a3 was fitted at -36, -33 and -30 dBm, where the BLE gain is already 3 dB down and the
+       gate is past the peak of the fitted cubic, so the model's BLE IIP3 read 0.9 dB above
+       a two-tone run on the transistors.
+     - medium
+     - The sweep is -48 to -39 dBm, and the fit fails when a gain lies more than 0.05 dB off
+       the line or a gate passes the peak of the cubic. benches/two_tone.sp measures IIP3 on
+       the transistors.
+     - model at four corners and two_tone at tt: IIP3 at tt -22.13 dBm (GNSS) and
+       -25.45 dBm (BLE) from the model against -21.97 and -25.33 dBm from the transistors,
+       whose products rise with a slope of 3.05 and 3.12.
+   * - R19
+     - The phase at the centre came from a quadrature tap of the tank, a low-pass path that
+       held S21 at -5 dB (GNSS) and +2.4 dB (BLE) at 100 MHz.
+     - medium
+     - A gain, a sign and a first-order all-pass take the phase, which keeps the tank's
+       skirts.
+     - make sweep at tt: the model reads -19.9 dB (GNSS) and -21.7 dB (BLE) at 100 MHz,
+       against -21.1 and -19.6 dB on the transistors (curves).
+   * - R20
+     - The sweep record read its centre figures at the nearest point of a logarithmic sweep,
+       1.585 GHz for GNSS, up to 0.29 dB off.
+     - low
+     - The record reads exactly 1.575 and 2.45 GHz from 5 MHz sweeps.
+     - make sweep: S21 and NF equal the block runs at every corner.
+   * - R21
+     - A tank peak on the edge of the half band that it is sought in passed as a fit.
+     - low
+     - The fit fails there.
+     - tests/run.tcl, "tank peak on the edge of its half".
+   * - R22
+     - The fitted card was written before the comparison and the two-tone runs, so a corner
+       whose bench failed later still left a card for make iip3 and make sweep.
+     - medium
+     - The card is written last.
+     - Read from benches/model.tcl.
+   * - R23
+     - No test drove the cubic past its peak, and a wrong-signed clamp passed every test.
+     - low
+     - A test drives the gate to twice the peak and checks the fundamental and the mean.
+     - tests/run.tcl, "model past the peak of its cubic", fails with the clamp's sign
+       flipped.
+   * - R24
+     - L and C from a 5 MHz slope at the centre missed S11 at the BLE band edges by up to
+       2.3 dB.
+     - low
+     - L and C give the reactance at the two band edges exactly. The resistance still
+       changes across the BLE band, which one series RLC cannot follow, so the datasheet
+       takes S11 from the transistors.
+     - Model (make sweep) against the block runs at tt: S11 equal at both centres, 1.1 dB
+       better at 2.48 GHz and 2.0 dB worse at 2.40 GHz.

@@ -169,3 +169,37 @@ resistance charged both 1.8 pF stack MIMs of a bank at once. That gave a time co
 the bank_in stack resistors went from 93 to 56 kohm as in bank_load. The worst settling is
 now 0.66 us (load bank, ss_hot). The cost is 0.07 mW of supply power and an off-state Q of the
 input bank up to 6 % lower, with no change in ratio, S21 or noise figure.
+
+Cascode stress under a strong tone
+----------------------------------
+
+At ff_cold, M2 passes 1.95 V from drain to source above -22 dBm available at 1.575 GHz and
+above -25.4 dBm at 2.45 GHz, and reaches 4.40 V at 0 dBm in BLE mode (overload, extracted core
+and banks). The tank node d sits at VDD and carries the whole tank swing while the source of
+M2 stays near 0.55 V, so only about 0.6 V of peak swing is left. The follower clips near
+-12.5 dBm out well before the core does, so the swing on d keeps growing past the 1 dB
+compression point. The gates of the band_ctrl inverter (the band pin) and of the bias keeper
+carry the on-chip supply and ground bounce on top of 1.89 V and pass 1.95 V a few dB higher,
+so a fix for M2 alone gains about 1 dB in BLE mode. No fix is in yet, and the datasheet rates
+the input power at -22 dBm (GNSS) and -26 dBm (BLE).
+
+Model
+-----
+
+These came up while fitting the Verilog-A model (R18 to R24 in the design review):
+
+- a3 was first fitted at -36, -33 and -30 dBm. In BLE mode the gain there is already 3 dB
+  down and the gate is past the peak of the fitted cubic, so the model's BLE IIP3 read
+  0.9 dB above a two-tone run on the transistors. The sweep is now -48 to -39 dBm, and the
+  fit fails when a gain lies off the cubic's line.
+- The phase at the centre first came from a quadrature tap of the tank, a low-pass path that
+  held S21 at +2.4 dB at 100 MHz in BLE mode against about -20 dB on the transistors. A
+  first-order all-pass now takes the phase.
+- The fitted card was written before the comparison and the two-tone runs, so a corner whose
+  bench failed after the fit still left a card for make iip3 and make sweep. It is now
+  written last.
+- An sp analysis placed before two noise analyses in one deck was seen to move the names of
+  the noise plots (noise1 was missing), which the curves bench reads by name. The wide sp
+  sweep runs after them.
+- `sp lin 2` from 1.575 to 2.45 GHz gave only its first point, so the sweep record reads the
+  centres from 5 MHz sweeps.
