@@ -1,4 +1,4 @@
-# Verilog-A model of the LNA, fitted to the block runs of one corner and compared with a tone through the transistors
+# Verilog-A model of the LNA, fitted at one corner and checked with a tone through the transistors
 
 set root [pwd]
 source [file join $root meas model_fit.tcl]

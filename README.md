@@ -60,12 +60,14 @@ ss_cold and ff_cold.
 | Worst S11 across the band | sp | -9.71 dB | -16.4 dB | -9.26 dB (ss_hot, GNSS) | at most -7 dB |
 | Rejection of the other band | sp | 21.4 dB | 11.6 dB | 10.6 dB (ff_cold, BLE) | at least 6 dB |
 | Bank on-to-off ratio at 2.45 GHz | bank | 6.70 (input) | 5.39 (load) | 4.71 (ss_cold, load) | at least 4 |
-| Supply power, worse mode | power | 11.7 mW | | | at most 15 mW |
+| Supply power, worse mode | power | 11.8 mW | | | at most 15 mW |
 | Whole circuit, -40 dBm tone, worse band | main | 21.5 dB | | 17.6 dB (ss_hot) | at least 11 dB |
 | Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 5.59 | 2.24 | 1.81 (ss_cold, BLE) | above 1 |
 | Least core current after three supply ramps | startup | 4.76 mA | | 4.11 mA (ss_hot) | at least 1.25 mA |
-| S21 over 20 mismatch samples (tt) | sp | 21.2 dB least | 24.5 dB least | | at least 11 dB |
-| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 12.1 % | 15.3 % (ff_cold) | at most 10 % |
+| S21 over 20 mismatch samples (tt) | sp | 20.8 dB least | 24.9 dB least | | at least 11 dB |
+| Model against the transistors, -40 dBm tone | model | 0.001 dB | 0.002 dB | 0.010 dB (ss_hot, BLE) | at most 1 dB |
+| Two-tone IIP3 of the model (stretch at 2.45 GHz) | model | -22.1 dBm | -25.4 dBm | -25.6 dBm (ss_cold, BLE) | at least -12 dBm |
+| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 11.8 % | 14.9 % (ff_cold) | at most 10 % |
 
 The hand-estimated gate resistance of M1 and the strap resistance of the banks are in no
 simulation. Added to copies of the cells, they take the GNSS noise figure at ss_hot up by
@@ -75,11 +77,26 @@ simulation. Added to copies of the cells, they take the GNSS noise figure at ss_
 The core runs 4.7 mA at tt, not the 2.5 mA of the specification's current budget, because
 with the package and the split grounds the GNSS noise figure at ss_hot read 5.06 dB at
 2.5 mA. The bias still delivers 113 uA into the replica, and the replica runs at 1:42. Supply
-power stays under its limit at 11.7 mW.
+power stays under its limit at 11.8 mW.
 
-The model rows (agreement within 1 dB, and the IIP3 stretch row) wait for the Verilog-A model.
-The open items are listed in `signoff/pending`. The review findings and the runs behind them
-are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+The datasheet, `doc/datasheet.rst`, gives every figure over the four corners with its plots,
+the ratings and what no simulation holds. The IIP3 stretch row is missed by 11.6 to 13.5 dB
+because the follower clips near -12.5 dBm out, and the datasheet gives the analysis. The open
+items are listed in `signoff/pending`. The review findings and the runs behind them are in
+`doc/design_review.rst`, the failures met on the way in `doc/failures.rst`, and the blocks'
+shortest benches at crossed corners in `doc/crossed_corners.rst`.
+
+## Verilog-A model
+
+`models/lna.va` holds, for each band, the gain and phase at the centre with a second-order
+tank for selectivity, the input impedance as a series RLC, an input-referred noise source
+that gives the band's noise figure into 50 ohm, and the third-order coefficient of a
+memoryless cubic ahead of the gain. An instance parameter `band` picks the band. The model
+bench (`benches/model.tcl`, a command bench) fits it at each corner to S-parameters, `.noise`
+and a single-tone power sweep of the whole LNA, compiles it with OpenVAF, compares a -40 dBm
+tone through the model with one through the transistors, and runs two tones on the model
+for IIP3. `make iip3` and `make sweep` run longer records on the model and write
+`doc/iip3.rst` and `doc/sweep.rst`.
 
 ## Layout
 
@@ -101,6 +118,13 @@ make test     # measurement tests, layouts, then signoff run on every configurat
 make layout   # the drawn blocks, into build/layout
 make sim      # the whole LNA at tt in both bands: S21, NF, S11 and power
 make review   # the runs behind the design review table
+make iip3     # two tones and a single tone on the model at every corner, into doc/iip3.rst,
+              # and two tones through the transistors at tt
+make sweep    # S21, S11 and NF of the model from 0.1 to 10 GHz, into doc/sweep.rst
+make large    # compression at tt and device stress at ff_cold on the transistors,
+              # into doc/large_signal.rst
+make datasheet  # supply current, power, start-up and band-change time at every corner
+make plots    # the datasheet's PNGs in doc/plots, from the curves bench, the layouts and make iip3
 ```
 
 `make test` is the test command that CI runs (`.ci/run`).
@@ -113,10 +137,20 @@ benches of `signoff/lna.toml` at every corner, holds each figure to the locked l
 prints a verdict as its last line. Only SIGNOFF PASS is signed off. While items stand in
 `signoff/pending` the run ends SIGNOFF OPEN.
 
+Three planted faults, patches in tests/faults applied to a copy, show that the checks
+catch a designer's slip:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_injector_source | the bias start-up injector's source on vp instead of vn | the startup row, every corner |
+| band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which moves the model's GNSS gain by about 7 dB | the s21_gnss row, at ss_hot |
+| source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
+
 The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
 the drawn blocks, was: sp 19 s, noise 9 s, stab 30 s (nine pin
 inductances), bank 6 s, power 42 s, startup 109 s (three ramps, the longest 1 ms), main
-230 s and bankls 336 s. A whole CI run (`.ci/run` in a fresh clone, 8 cores)
+230 s, bankls 336 s and model 160 s (its block runs, the comparison and two tones on the
+model). Outside CI, compression took 569 s at tt and overload 1709 s at ff_cold. A whole CI run (`.ci/run` in a fresh clone, 8 cores)
 took 851 s, or 74 minutes of CPU, almost all of it in the main and bankls benches on the
 extracted netlists.
 
@@ -127,8 +161,9 @@ extracted netlists.
 | cells/ | the six leaf blocks, one subcircuit a file |
 | top/ | lna_top with coils, decoupling and estimated pad and wire loads, the well junctions of the banks, the coil model and the package |
 | layout/ | the Magic scripts of the drawn blocks |
-| benches/ | ngspice testbenches, and the script that adds the hand-estimated resistances for the review |
-| meas/ | Tcl measurement scripts run after the benches (capacitance and Q from S11, Rollett K and mu) |
-| tests/ | tests of meas/ (`tclsh tests/run.tcl`) with their cases, and the planted faults |
+| benches/ | ngspice testbenches, the model bench and its records, and the script that adds the hand-estimated resistances for the review |
+| models/ | the Verilog-A model of the LNA |
+| meas/ | Tcl measurement scripts (capacitance and Q from S11, Rollett K and mu, the model's fit) |
+| tests/ | tests of meas/, the model and the plot script (`tclsh tests/run.tcl`) with their cases, and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review and failure notes |
+| doc/ | datasheet with its plots and their script, design review, failure notes, crossed corners and the records of the make targets |
