@@ -16,25 +16,54 @@ proc main {argv} {
         lappend lines $title [string repeat - [string length $title]] ""
         lappend lines "Run folder: $out/$bench/spec/$bench/$corner" ""
         set log [file join $out $bench spec $bench $corner run.log]
-        set figures {}
+        set headline {}
+        set table [dict create]
+        set columns {}
         if {[file readable $log]} {
             set channel [open $log r]
-            foreach line [split [read $channel] \n] {
-                if {[regexp {^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][+-]?[0-9]+)?)\s*$} $line -> name value]} {
-                    lappend figures [format "    %-36s %s" $name $value]
+            set text [read $channel]
+            close $channel
+            foreach line [split $text \n] {
+                if {![regexp {^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][+-]?[0-9]+)?)\s*$} $line -> name value]} {
+                    continue
+                }
+                # headline figures, and a table of the gain, the worst device and M2 by power
+                if {[regexp {^(ip1db|safe|crossing|drain_body_safe|drain_body_crossing)_} $name]} {
+                    lappend headline [format "    %-32s %s" $name $value]
+                } elseif {[regexp {^(gain|worst|core_m2)_(gnss|ble)_([mp])([0-9]+)(?:_v)?$} $name -> quantity band sign magnitude]} {
+                    set power [expr {$sign eq "m" ? -$magnitude : $magnitude}]
+                    set column "${quantity}_$band"
+                    if {$column ni $columns} {
+                        lappend columns $column
+                    }
+                    dict set table $power $column $value
                 }
             }
-            close $channel
         }
         set status [file join $out $bench.status]
-        if {![file readable $status] || [string trim [read [set channel [open $status]]]] ne "0"
-                || [llength $figures] == 0} {
+        set code ""
+        if {[file readable $status]} {
+            set channel [open $status r]
+            set code [string trim [read $channel]]
+            close $channel
+        }
+        if {$code ne "0" || [llength $headline] == 0} {
             lappend lines "Failed: the run exited non-zero or printed no figure (see $out/$bench.log)." ""
             incr failed
         }
-        catch {close $channel}
-        if {[llength $figures] > 0} {
-            lappend lines "Printed by the bench::" "" {*}$figures ""
+        if {[llength $headline] > 0} {
+            lappend lines "Printed by the bench::" "" {*}$headline ""
+        }
+        if {[llength $columns] > 0} {
+            lappend lines "By available input power in dBm (gain in dB, device voltages in V)::" ""
+            lappend lines [format "    %-8s%s" power [join [lmap column $columns {format %-14s $column}] ""]]
+            foreach power [lsort -real [dict keys $table]] {
+                set cells [lmap column $columns {
+                    format %-14s [expr {[dict exists $table $power $column] ? [dict get $table $power $column] : "-"}]
+                }]
+                lappend lines [format "    %-8s%s" $power [join $cells ""]]
+            }
+            lappend lines ""
         }
     }
     set channel [open $record w]

@@ -132,6 +132,12 @@ clipped. The band_ctrl inverter and the bias keeper follow a few dB higher, thro
 supply bounce on their gates. These ratings sit under the 0 dBm that the specification's
 stretch row assumes for the off-state bank, and they are listed as open items.
 
+The ratings hold gate to source, gate to drain and drain to source within 1.95 V, with the
+source to body junction reverse biased. M2's drain to body junction already sits at 1.87 V
+with no signal, because its body is at vss_rf and its drain at VDD, and it passes 1.95 V
+from -40 dBm (GNSS) and -42.8 dBm (BLE). We do not take that junction as the device limit,
+and the record (``doc/large_signal.rst``) gives it beside the other figures.
+
 Operating conditions
 --------------------
 
