@@ -126,7 +126,8 @@ Absolute maximum ratings
 
 The input ratings come from ``make large`` (overload at ff_cold, extracted), which sweeps a
 tone at the band centre and reads the peak voltage across every terminal pair of every
-MOSFET in the six blocks. M2, the cascode, is the first to pass 1.95 V in both bands,
+MOSFET in the six blocks. The record of the large-signal runs gives the voltages by input
+power. M2, the cascode, is the first to pass 1.95 V in both bands,
 because the tank node sits at VDD and carries the whole tank swing after the follower has
 clipped. The band_ctrl inverter and the bias keeper follow a few dB higher, through the
 supply bounce on their gates. These ratings sit under the 0 dBm that the specification's
@@ -136,7 +137,7 @@ The ratings hold gate to source, gate to drain and drain to source within 1.95 V
 source to body junction reverse biased. M2's drain to body junction already sits at 1.87 V
 with no signal, because its body is at vss_rf and its drain at VDD, and it passes 1.95 V
 from -40 dBm (GNSS) and -42.8 dBm (BLE). We do not take that junction as the device limit,
-and the record (``doc/large_signal.rst``) gives it beside the other figures.
+and the record of the large-signal runs gives it beside the other figures.
 
 Operating conditions
 --------------------
@@ -269,20 +270,20 @@ package, unless it says model.
      - 14.81
      - mW
      - make datasheet, power
-   * - Core current after a supply ramp
+   * - Least core current after three supply ramps
      - 4.11
      - 4.76
      - 5.52
      - mA
      - signoff run, startup
-   * - Start-up time from a 100 ns supply ramp
-     - 1.34
+   * - Start-up time from a 100 ns supply ramp, worse mode
+     - 1.39
      - 1.73
      - 2.11
      - us
      - make datasheet, timing
-   * - Band-change time
-     - 0.92
+   * - Band-change time, worse direction
+     - 0.97
      - 1.34
      - 1.62
      - us
@@ -319,8 +320,9 @@ highest current at 1.89 V. Over 20 fixed-seed mismatch samples at tt, S21 is at 
 inductances of 0 to 1500 pH on vdd, vss and rfout.
 
 Start-up and band-change times run from the start of the supply ramp or of a 1 ns edge on
-the band pin, driven through 1 kohm, to the moment when the core current, g, every bank
-stack node and every bank gate are within 10 % of their final values. The core current sets
+the band pin, driven through 1 kohm, to the moment when the core current and g are within
+10 % of their final values, every bank stack node within 10 % of VDD/2 of its own, and every
+bank gate within 10 % of VDD of its own. The core current sets
 every one of these times, because a band change couples the bank's step onto g through the
 input bank's MIM, and the core current then recovers through the gate bias resistor. The
 times are taken from node levels, and the gain of a tone is not followed through them.
@@ -332,14 +334,20 @@ The model's figures agree with the transistors at tt. The input 1 dB compression
 extracted LNA (``make large``, compression at tt) is -32.2 dBm in GNSS mode and -35.5 dBm in
 BLE mode, 0.6 dB under the model's. Two tones 25 MHz apart through the extracted LNA
 (``make iip3``, two_tone at tt) give an IIP3 of -21.97 dBm (GNSS) and -25.33 dBm (BLE), within
-0.1 dB of the model, with third-order products that rise with a slope of 3.05 and 3.12.
+0.05 dB of the model's -22.01 and -25.35 dBm (model, make iip3), with third-order products
+that rise with a slope of 3.05 and 3.12.
 
 The IIP3 stretch row of the specification asks for -12 dBm at 2.45 GHz and is missed by 11.6
-to 13.5 dB over the corners. The source follower sets it. Its 1.5 mA into 50 ohm clips near
--12.5 dBm out, which puts the output intercept near -2.5 dBm, and the 25 dB of BLE gain ahead
-of it brings that down to about -25 dBm at the input. Meeting -12 dBm would need an S21 under
-10 dB, below the 11 dB row, or about 9 mA in the follower, which alone is 16 mW against the
-15 mW row. The row is printed unmet, and nothing is eased.
+to 13.5 dB over the corners (model, make iip3). The source follower sets it. Its 1.5 mA into
+50 ohm clips near -12.5 dBm out, the output 1 dB compression point is -11.4 dBm at tt
+(compression, extracted), and the model's two tones put the output intercept near -0.2 dBm.
+With 25 dB of BLE gain ahead of it, that is about -25 dBm at the input. Two ways to -12 dBm
+were worked through and neither meets the binding rows. A BLE gain cut to about 11.8 dB would
+meet it at tt, but the BLE gain spreads by 2.4 dB over the corners, which takes either S21
+under the 11 dB row at ss_hot or IIP3 under -12 dBm at ff_cold. An output intercept 13 dB
+higher needs about 4.6 times the follower's swing, so about 7 mA in the follower, which takes
+the supply power to about 21 mW against the 15 mW row. The row is printed unmet, and nothing
+is eased.
 
 .. image:: plots/two_tone_gnss.png
 .. image:: plots/two_tone_ble.png

@@ -186,9 +186,10 @@ The changed plan, reviewed
 Checked and found sound in the first circuit: the off-state bank held its capacitance under
 0 dBm on the schematic (1.80 % at tt), the least K from RFIN to RFOUT with ideal pins, and the
 noise bench's method (a noiseless source with its 290 K noise added). Known and kept pending:
-M2's drain-source stress under 0 dBm. Band changes settled in 1.2 to 2.0 us against the 1 us
-aimed for, and after the band_ctrl divider was cut to 9.3 kohm the off stacks settle in
-0.66 us at worst (bank_op, see the failure notes). With the extracted core and banks the
+M2's drain-source stress under 0 dBm. The off bank stacks settled in 1.2 to 2.0 us against the
+1 us aimed for, and after the band_ctrl divider was cut to 9.3 kohm they settle in 0.66 us at
+worst (bank_op, see the failure notes). The band change of the whole LNA still takes 0.97 to
+1.62 us (make datasheet, timing), set by the core current, and stands in signoff/pending. With the extracted core and banks the
 off-state shift under 0 dBm reads up to 14.9 % (bankls, ff_cold) against 0.2 % on the
 schematic at tt, which stands in signoff/pending while its cause in the drawn bank is found.
 

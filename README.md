@@ -55,14 +55,14 @@ ss_cold and ff_cold.
 
 | Figure | Bench | GNSS at tt | BLE at tt | Worst (corner) | Limit |
 |---|---|---|---|---|---|
-| S21 at the band centre | sp | 21.6 dB | 25.1 dB | 17.7 dB (ss_hot, GNSS) | at least 11 dB |
+| S21 at the band centre | sp | 21.7 dB | 25.1 dB | 17.7 dB (ss_hot, GNSS) | at least 11 dB |
 | Noise figure at the band centre | noise | 3.15 dB | 2.59 dB | 4.59 dB (ss_hot, GNSS) | at most 5.0 dB |
-| Worst S11 across the band | sp | -9.71 dB | -16.4 dB | -9.26 dB (ss_hot, GNSS) | at most -7 dB |
+| Worst S11 across the band | sp | -9.72 dB | -16.4 dB | -9.26 dB (ss_hot, GNSS) | at most -7 dB |
 | Rejection of the other band | sp | 21.4 dB | 11.6 dB | 10.6 dB (ff_cold, BLE) | at least 6 dB |
 | Bank on-to-off ratio at 2.45 GHz | bank | 6.70 (input) | 5.39 (load) | 4.71 (ss_cold, load) | at least 4 |
 | Supply power, worse mode | power | 11.8 mW | | | at most 15 mW |
 | Whole circuit, -40 dBm tone, worse band | main | 21.5 dB | | 17.6 dB (ss_hot) | at least 11 dB |
-| Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 5.59 | 2.24 | 1.81 (ss_cold, BLE) | above 1 |
+| Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 5.58 | 2.24 | 1.81 (ss_cold, BLE) | above 1 |
 | Least core current after three supply ramps | startup | 4.76 mA | | 4.11 mA (ss_hot) | at least 1.25 mA |
 | S21 over 20 mismatch samples (tt) | sp | 20.8 dB least | 24.9 dB least | | at least 11 dB |
 | Model against the transistors, -40 dBm tone | model | 0.001 dB | 0.002 dB | 0.010 dB (ss_hot, BLE) | at most 1 dB |
@@ -72,19 +72,19 @@ ss_cold and ff_cold.
 The hand-estimated gate resistance of M1 and the strap resistance of the banks are in no
 simulation. Added to copies of the cells, they take the GNSS noise figure at ss_hot up by
 0.13 dB on the schematic (`make review`), so about 4.7 dB is expected for the extracted core
-(see R8 and R14 in `doc/design_review.rst`).
+(see R8 and R14 in the design review).
 
-The core runs 4.7 mA at tt, not the 2.5 mA of the specification's current budget, because
+The core runs 4.8 mA at tt, not the 2.5 mA of the specification's current budget, because
 with the package and the split grounds the GNSS noise figure at ss_hot read 5.06 dB at
 2.5 mA. The bias still delivers 113 uA into the replica, and the replica runs at 1:42. Supply
 power stays under its limit at 11.8 mW.
 
 The datasheet, `doc/datasheet.rst`, gives every figure over the four corners with its plots,
-the ratings and what no simulation holds. The IIP3 stretch row is missed by 11.6 to 13.5 dB
-because the follower clips near -12.5 dBm out, and the datasheet gives the analysis. The open
-items are listed in `signoff/pending`. The review findings and the runs behind them are in
-`doc/design_review.rst`, the failures met on the way in `doc/failures.rst`, and the blocks'
-shortest benches at crossed corners in `doc/crossed_corners.rst`.
+the ratings and what no simulation holds. The IIP3 stretch row is missed by 11.6 to 13.6 dB
+(model bench) because the follower clips near -12.5 dBm out, and the datasheet gives the
+analysis. The open items are listed in `signoff/pending`. The review findings and the runs
+behind them are in the design review, the failures met on the way in the failure notes, and
+the blocks' shortest benches at crossed corners in the crossed-corner record, all in doc/.
 
 ## Verilog-A model
 
@@ -134,8 +134,11 @@ make plots    # the datasheet's PNGs in doc/plots, from the curves bench, the la
 The project needs `signoff`, the sign-off command installed on the machine image with
 ngspice, Magic, Netgen, KLayout and OpenVAF, and the SKY130 PDK under `$PDK_ROOT`. It runs the
 benches of `signoff/lna.toml` at every corner, holds each figure to the locked limits, and
-prints a verdict as its last line. Only SIGNOFF PASS is signed off. While items stand in
-`signoff/pending` the run ends SIGNOFF OPEN.
+prints a verdict as its last line. Only SIGNOFF PASS is signed off. A sign-off item in
+`signoff/pending` (a key with a colon) makes its configuration end SIGNOFF OPEN, as
+lna_core, bank_in and bank_load do. `signoff/lna.toml` ends SIGNOFF PASS, with its two
+stretch rows printed as missed, and the project's own open figures stay listed in
+`signoff/pending` under keys without a colon.
 
 Three planted faults, patches in tests/faults applied to a copy, show that the checks
 catch a designer's slip:
@@ -143,15 +146,16 @@ catch a designer's slip:
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_injector_source | the bias start-up injector's source on vp instead of vn | the startup row, every corner |
-| band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which moves the model's GNSS gain by about 7 dB | the s21_gnss row, at ss_hot |
+| band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which drops S21 at 1.575 GHz, and the model's gain with it, by 7.1 dB at tt and 8.0 dB at ss_hot | the s21_gnss row, at ss_hot |
 | source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
 
 The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
 the drawn blocks, was: sp 19 s, noise 9 s, stab 30 s (nine pin
 inductances), bank 6 s, power 42 s, startup 109 s (three ramps, the longest 1 ms), main
 230 s, bankls 336 s and model 160 s (its block runs, the comparison and two tones on the
-model). Outside CI, compression took 569 s at tt and overload 1709 s at ff_cold. A whole CI run (`.ci/run` in a fresh clone, 8 cores)
-took 851 s, or 74 minutes of CPU, almost all of it in the main and bankls benches on the
+model). Outside CI, compression took 569 s at tt and overload about 1500 s at ff_cold (make large).
+A whole CI run (`.ci/run` in a fresh clone with an empty HOME, 8 cores)
+took 959 s, or 88 minutes of CPU, most of it in the main, bankls and model benches on the
 extracted netlists.
 
 ## Files
