@@ -97,6 +97,26 @@ proc model_head {title card} {
         "nble in_ble out_ble 0 lna_model band=1"] \n]
 }
 
+# S-parameter ports, 1 and 2 in GNSS mode, 3 and 4 in BLE mode
+proc sp_ports {} {
+    return {
+vport1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
+vport2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
+vport3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
+vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50}
+}
+
+# Noiseless 50 ohm sources and loads, so that F = 1 + inoise / (4 k 290 K 50)
+proc noise_ports {} {
+    return {
+vsource_gnss src_gnss 0 dc 0 ac 1
+rsource_gnss src_gnss in_gnss 50 noisy=0
+vsource_ble src_ble 0 dc 0 ac 1
+rsource_ble src_ble in_ble 50 noisy=0
+rload_gnss out_gnss 0 50 noisy=0
+rload_ble out_ble 0 50 noisy=0}
+}
+
 # Tone sources behind 50 ohm into each input, 50 ohm loads on each output
 proc tone_sources {} {
     global centre
@@ -107,6 +127,19 @@ proc tone_sources {} {
         lappend lines "rload_$band out_$band 0 50"
     }
     join $lines \n
+}
+
+# Lines that read the amplitude at one frequency of a vector over a window of whole
+# periods, from the sums of v sin(wt) and v cos(wt), and print it under a name
+proc fourier_lines {vector frequency from to name} {
+    return [list \
+        [format "let wave = 6.283185307179586 * %.9g * time" $frequency] \
+        "let in_phase = $vector * sin(wave)" \
+        "let quadrature = $vector * cos(wave)" \
+        [format "meas tran sum_i integ in_phase from=%.9g to=%.9g" $from $to] \
+        [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to] \
+        [format "let %s = 2 * sqrt(sum_i^2 + sum_q^2) / %.9g" $name [expr {$to - $from}]] \
+        "print $name"]
 }
 
 # Transient at each available power, printing the fundamental at each load as
@@ -124,16 +157,8 @@ proc tone_control {powers} {
         lappend lines [format "tran 1p %.6g 0 %.6g" $stop $step]
         foreach band {gnss ble} {
             set f [dict get $centre $band]
-            set window [expr {[dict get $periods $band] / $f}]
-            set end [expr {$settle + $window}]
-            lappend lines [format "let wave = 6.283185307179586 * %.9g * time" $f]
-            lappend lines "let in_phase = v(out_$band) * sin(wave)"
-            lappend lines "let quadrature = v(out_$band) * cos(wave)"
-            lappend lines [format "meas tran sum_i integ in_phase from=%.9g to=%.9g" $settle $end]
-            lappend lines [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $settle $end]
-            lappend lines [format "let amplitude_%s_%d = 2 * sqrt(sum_i^2 + sum_q^2) / %.9g" \
-                $band $index $window]
-            lappend lines "print amplitude_${band}_$index"
+            set end [expr {$settle + [dict get $periods $band] / $f}]
+            lappend lines {*}[fourier_lines v(out_$band) $f $settle $end amplitude_${band}_$index]
         }
         incr index
     }
@@ -178,13 +203,7 @@ proc two_tone_deck {card band powers} {
         lappend lines "tran 1p 1.02u 0 10p"
         foreach {name tone} [list fund $f fund_high [expr {$f + 1e6}] \
                 im3_low [expr {$f - 1e6}] im3_high [expr {$f + 2e6}]] {
-            lappend lines [format "let wave = 6.283185307179586 * %.9g * time" $tone]
-            lappend lines "let in_phase = v(out) * sin(wave)"
-            lappend lines "let quadrature = v(out) * cos(wave)"
-            lappend lines "meas tran sum_i integ in_phase from=20n to=1.02u"
-            lappend lines "meas tran sum_q integ quadrature from=20n to=1.02u"
-            lappend lines "let amplitude_${name}_$point = 2 * sqrt(sum_i^2 + sum_q^2) / 1u"
-            lappend lines "print amplitude_${name}_$point"
+            lappend lines {*}[fourier_lines v(out) $tone 20e-9 1.02e-6 amplitude_${name}_$point]
         }
         incr point
     }
@@ -214,11 +233,7 @@ proc fit_corner {} {
 
     # S-parameters of both modes, 5 MHz apart so that both centres are points
     set text [transistor_head "S-parameters of the LNA for the model"]
-    append text [transistor_copies] \n {
-vport1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
-vport2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
-vport3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
-vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
+    append text [transistor_copies] [sp_ports] \n {
 .control
 set num_threads=1
 set wr_singlescale
@@ -232,14 +247,8 @@ wrdata blocks_sp.dat s_1_1 s_2_1 s_3_3 s_4_3
 
     # noise figure at each centre, F = 1 + inoise / (4 k 290 K 50)
     set text [transistor_head "Noise of the LNA for the model"]
-    append text [transistor_copies] \n {
+    append text [transistor_copies] [noise_ports] \n {
 .options sparse
-vsource_gnss src_gnss 0 dc 0 ac 1
-rsource_gnss src_gnss in_gnss 50 noisy=0
-vsource_ble src_ble 0 dc 0 ac 1
-rsource_ble src_ble in_ble 50 noisy=0
-rload_gnss out_gnss 0 50 noisy=0
-rload_ble out_ble 0 50 noisy=0
 .control
 set num_threads=1
 set sqrnoise
@@ -258,6 +267,10 @@ print nf_ble_db
     append text [transistor_copies] \n [tone_sources] \n [tone_control $sweep_dbm]
     set sweep [tone_gains [simulate blocks_sweep $text] $sweep_dbm]
 
+    set amplitudes {}
+    foreach power $sweep_dbm {
+        lappend amplitudes [model::amplitude $power]
+    }
     set parameters [dict create]
     foreach {band s11 s21} {gnss s_1_1 s_2_1 ble s_3_3 s_4_3} {
         set f [dict get $centre $band]
@@ -266,10 +279,6 @@ print nf_ble_db
         set tank [model::tank $table $s21 $rlc $low $high]
         set s21_centre [sparam::at $table $s21 $f]
         set transfer [model::input_transfer $rlc $f]
-        set amplitudes {}
-        foreach power $sweep_dbm {
-            lappend amplitudes [model::amplitude $power]
-        }
         dict set parameters fc_$band $f
         dict set parameters gain_${band}_db [expr {20.0 * log10([sparam::cabs $s21_centre])}]
         dict set parameters phase_${band}_deg [model::phase_deg $s21_centre]
@@ -348,7 +357,7 @@ proc main {} {
     }
 }
 
-# meas/model_records.tcl sources this file for its decks and runs no fit
+# benches/model_records.tcl sources this file for its decks and runs no fit
 if {[info exists ::model_library]} {
     return
 }

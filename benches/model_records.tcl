@@ -77,11 +77,7 @@ proc sweep_corner {runs corner out} {
     global root
     set card [prepare $runs $corner $out]
     set text [model_head "Wideband sweep of the model" $card]
-    append text {
-vport1 in_gnss 0 dc 0 ac 1 portnum 1 z0 50
-vport2 out_gnss 0 dc 0 ac 1 portnum 2 z0 50
-vport3 in_ble 0 dc 0 ac 1 portnum 3 z0 50
-vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
+    append text [sp_ports] \n {
 .control
 set num_threads=1
 set wr_singlescale
@@ -97,13 +93,7 @@ wrdata centres_sp.dat s_1_1 s_2_1 s_3_3 s_4_3
     set centres [sparam::read_table [file join [pwd] centres_sp.dat]]
 
     set text [model_head "Wideband noise of the model" $card]
-    append text {
-vsource_gnss src_gnss 0 dc 0 ac 1
-rsource_gnss src_gnss in_gnss 50 noisy=0
-rload_gnss out_gnss 0 50 noisy=0
-vsource_ble src_ble 0 dc 0 ac 1
-rsource_ble src_ble in_ble 50 noisy=0
-rload_ble out_ble 0 50 noisy=0
+    append text [noise_ports] \n {
 .control
 set num_threads=1
 set sqrnoise
