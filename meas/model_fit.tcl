@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] sparam.tcl]
 
 namespace eval model {
     variable pi [expr {acos(-1.0)}]
-    variable boltzmann 1.380649e-23
 }
 
 # Input match as a series R, L and C. R is the resistance at the centre, and L and C give
