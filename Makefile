@@ -79,17 +79,21 @@ plots: layout iip3
 	tclsh doc/plots.tcl -plots $(PLOTS) -scratch build/plots/scratch $(CURVES)
 
 # large-signal runs on the whole LNA, recorded in doc/large_signal.rst
-# Each run writes its exit status beside its log, and the record lists a failed run as such.
-LARGE_RUNS := compression:tt overload:ff_cold
+# Compression at tt, and the stress bench at every corner with both tones in both modes from
+# -40 to +10 dBm. Each run writes its exit status beside its log, and the record lists a
+# failed run as such.
+STRESS_POWERS := -40,-30,-25,-20,-15,-10,-5,0,5,10
+LIMIT := 1.95
 
 large: layout
 	rm -rf build/large && mkdir -p build/large
-	for run in $(LARGE_RUNS); do \
-	    bench=$${run%%:*}; corner=$${run##*:}; \
-	    ( $(SIM) $$bench --corner $$corner --samples 0 --out build/large/$$bench \
-	        > build/large/$$bench.log 2>&1; echo $$? > build/large/$$bench.status ) & \
-	done; wait
-	tclsh benches/large_record.tcl build/large doc/large_signal.rst $(LARGE_RUNS)
+	( $(SIM) compression --corner tt --samples 0 --out build/large/compression \
+	    > build/large/compression.log 2>&1; echo $$? > build/large/compression.status ) & \
+	( $(SIM) stress --corner $(CORNERS) --samples 0 --at power=$(STRESS_POWERS) --at cross=1 \
+	    -j 7 --out build/large/stress > build/large/stress.log 2>&1; \
+	    echo $$? > build/large/stress.status ) & \
+	wait
+	tclsh benches/large_record.tcl build/large doc/large_signal.rst $(LIMIT)
 
 # runs behind the datasheet's figures that no row holds, at every corner
 datasheet: layout

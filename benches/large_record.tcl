@@ -1,70 +1,178 @@
-# Record of the large-signal runs for make large: tclsh benches/large_record.tcl OUT RECORD BENCH:CORNER ...
+# Record of the large-signal runs for make large: tclsh benches/large_record.tcl OUT RECORD LIMIT
+
+set number {-?[0-9.]+(?:[eE][+-]?[0-9]+)?}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# exit status that the make target wrote beside a run's log, or "" when there is none
+proc status {out name} {
+    set path [file join $out $name.status]
+    if {![file readable $path]} {
+        return ""
+    }
+    string trim [slurp $path]
+}
+
+proc cell {table args} {
+    if {[dict exists $table {*}$args]} {
+        return [dict get $table {*}$args]
+    }
+    return -
+}
+
+proc compression_section {out} {
+    global number
+    set lines [list "compression at tt" "-----------------" ""]
+    set log [file join $out compression spec compression tt run.log]
+    set headline {}
+    set table [dict create]
+    if {[file readable $log]} {
+        foreach line [split [slurp $log] \n] {
+            if {[regexp "^(ip1db_\[a-z0-9_\]+)\\s*=\\s*($number)\\s*$" $line -> name value]} {
+                lappend headline [format "    %-32s %s" $name $value]
+            } elseif {[regexp "^gain_(gnss|ble)_m(\[0-9\]+)\\s*=\\s*($number)\\s*$" $line -> band magnitude value]} {
+                dict set table -$magnitude $band $value
+            }
+        }
+    }
+    set failed 0
+    if {[status $out compression] ne "0" || [llength $headline] == 0} {
+        lappend lines "Failed: the run exited non-zero or printed no figure (see $out/compression.log)." ""
+        set failed 1
+    }
+    if {[llength $headline] > 0} {
+        lappend lines "Printed by the bench::" "" {*}$headline ""
+    }
+    if {[dict size $table] > 0} {
+        lappend lines "Gain in dB by available input power in dBm::" ""
+        lappend lines [format "    %-8s%-14s%-14s" power gnss ble]
+        foreach power [lsort -real [dict keys $table]] {
+            lappend lines [format "    %-8s%-14s%-14s" $power [cell $table $power gnss] [cell $table $power ble]]
+        }
+        lappend lines ""
+    }
+    return [list $failed $lines]
+}
+
+# Every run of the stress sweep lies in a folder CORNER_cross_1.0_power_P of its own.
+proc stress_runs {out} {
+    global number
+    set runs [dict create]
+    foreach folder [glob -nocomplain -directory [file join $out stress spec stress] -type d *] {
+        if {![regexp "^(\[a-z_\]+)_cross_1\\.0_power_($number)$" [file tail $folder] -> corner power]} {
+            error "unexpected run folder $folder"
+        }
+        set power [expr {double($power)}]
+        set log [file join $folder run.log]
+        dict set runs $corner $power {}
+        if {![file readable $log]} {
+            continue
+        }
+        foreach line [split [slurp $log] \n] {
+            if {[regexp "^(worst|gain)_(\[a-z_\]+?)_(\[mp\])\[0-9\]+_(v|db)\\s*=\\s*($number)\\s*$" $line -> quantity run sign unit value]} {
+                dict set runs $corner $power $quantity $run $value
+            } elseif {[regexp {^highest pair in the ([a-z_]+) run at .* dBm: ([a-z0-9_]+)$} $line -> run device]} {
+                dict set runs $corner $power leader $run $device
+            }
+        }
+    }
+    return $runs
+}
+
+proc stress_section {out limit} {
+    set kinds {gnss ble gnss_tone_ble_mode ble_tone_gnss_mode}
+    set lines [list "stress at every corner" "----------------------" ""]
+    set runs [stress_runs $out]
+    set failed 0
+    if {[status $out stress] ne "0" || [dict size $runs] == 0} {
+        lappend lines "Failed: the sweep exited non-zero or left no run (see $out/stress.log)." ""
+        set failed 1
+    }
+
+    # A power is rated for a run kind while every corner holds the limit there and below.
+    set rated [dict create]
+    foreach kind $kinds {
+        dict set rated $kind none
+    }
+    set powers [lsort -real -unique [concat {*}[lmap corner [dict keys $runs] {dict keys [dict get $runs $corner]}]]]
+    foreach kind $kinds {
+        foreach power $powers {
+            set held 1
+            foreach corner [dict keys $runs] {
+                set value [cell $runs $corner $power worst $kind]
+                if {$value eq "-" || $value > $limit} {
+                    set held 0
+                }
+            }
+            if {!$held} {
+                break
+            }
+            dict set rated $kind $power
+        }
+    }
+    lappend lines "Highest swept power in dBm at which every pair of every MOSFET holds $limit V at every" \
+        "corner, at that power and every lower one::" ""
+    foreach kind $kinds {
+        set power [dict get $rated $kind]
+        lappend lines [format "    %-24s %s" $kind [expr {$power eq "none" ? $power : [format %g $power]}]]
+    }
+    lappend lines ""
+
+    foreach corner [lsort [dict keys $runs]] {
+        lappend lines "At $corner, the worst pair in V and the gain in dB by available power in dBm::" ""
+        set header [format "    %-8s" power]
+        foreach kind $kinds {
+            append header [format "%-22s" $kind]
+        }
+        lappend lines [string trimright "$header[format %-10s gain_gnss][format %-10s gain_ble]leading_device"]
+        foreach power [lsort -real [dict keys [dict get $runs $corner]]] {
+            set row [format "    %-8s" [format %g $power]]
+            set missing 0
+            foreach kind $kinds {
+                set value [cell $runs $corner $power worst $kind]
+                if {$value eq "-"} {
+                    set missing 1
+                }
+                append row [format "%-22s" $value]
+            }
+            foreach band {gnss ble} {
+                set gain [cell $runs $corner $power gain $band]
+                append row [format "%-10s" [expr {$gain eq "-" ? "-" : [format %.2f $gain]}]]
+            }
+            set leaders [lsort -unique [list [cell $runs $corner $power leader gnss] [cell $runs $corner $power leader ble]]]
+            lappend lines [string trimright "$row[join $leaders ,]"]
+            if {$missing} {
+                incr failed
+            }
+        }
+        lappend lines ""
+    }
+    if {$failed > 0} {
+        lappend lines "A dash marks a run that printed no figure." ""
+    }
+    return [list $failed $lines]
+}
 
 proc main {argv} {
-    if {[llength $argv] < 3} {
-        error "usage: tclsh benches/large_record.tcl OUT RECORD BENCH:CORNER ..."
+    if {[llength $argv] != 3 || ![string is double -strict [lindex $argv 2]]} {
+        error "usage: tclsh benches/large_record.tcl OUT RECORD LIMIT"
     }
-    set argv [lassign $argv out record]
+    lassign $argv out record limit
     set lines [list "Large-signal runs" "=================" "" \
-        "Generated by \`make large\` from the runs named below, whole LNA with its package." \
-        "lna_core, bank_in and bank_load are simulated from their extracted layouts, and the" \
-        "bias, the buffer and band_ctrl as schematics. Do not edit by hand." ""]
+        "Generated by \`make large\` from the runs named below, whole LNA with its package" \
+        "(1 nH a pin for compression, 1.5 nH for stress). lna_core, bank_in and bank_load are" \
+        "simulated from their extracted layouts, and the bias, the buffer and band_ctrl as" \
+        "schematics. Run folders are under $out. Do not edit by hand." ""]
     set failed 0
-    foreach run $argv {
-        lassign [split $run :] bench corner
-        set title "$bench at $corner"
-        lappend lines $title [string repeat - [string length $title]] ""
-        lappend lines "Run folder: $out/$bench/spec/$bench/$corner" ""
-        set log [file join $out $bench spec $bench $corner run.log]
-        set headline {}
-        set table [dict create]
-        set columns {}
-        if {[file readable $log]} {
-            set channel [open $log r]
-            set text [read $channel]
-            close $channel
-            foreach line [split $text \n] {
-                if {![regexp {^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][+-]?[0-9]+)?)\s*$} $line -> name value]} {
-                    continue
-                }
-                # headline figures, and a table of the gain, the worst device and M2 by power
-                if {[regexp {^(ip1db|safe|crossing|drain_body_safe|drain_body_crossing)_} $name]} {
-                    lappend headline [format "    %-32s %s" $name $value]
-                } elseif {[regexp {^(gain|worst|core_m2)_(gnss|ble)_([mp])([0-9]+)(?:_v)?$} $name -> quantity band sign magnitude]} {
-                    set power [expr {$sign eq "m" ? -$magnitude : $magnitude}]
-                    set column "${quantity}_$band"
-                    if {$column ni $columns} {
-                        lappend columns $column
-                    }
-                    dict set table $power $column $value
-                }
-            }
-        }
-        set status [file join $out $bench.status]
-        set code ""
-        if {[file readable $status]} {
-            set channel [open $status r]
-            set code [string trim [read $channel]]
-            close $channel
-        }
-        if {$code ne "0" || [llength $headline] == 0} {
-            lappend lines "Failed: the run exited non-zero or printed no figure (see $out/$bench.log)." ""
-            incr failed
-        }
-        if {[llength $headline] > 0} {
-            lappend lines "Printed by the bench::" "" {*}$headline ""
-        }
-        if {[llength $columns] > 0} {
-            lappend lines "By available input power in dBm (gain in dB, device voltages in V)::" ""
-            lappend lines [format "    %-8s%s" power [join [lmap column $columns {format %-14s $column}] ""]]
-            foreach power [lsort -real [dict keys $table]] {
-                set cells [lmap column $columns {
-                    format %-14s [expr {[dict exists $table $power $column] ? [dict get $table $power $column] : "-"}]
-                }]
-                lappend lines [format "    %-8s%s" $power [join $cells ""]]
-            }
-            lappend lines ""
-        }
+    foreach section [list [compression_section $out] [stress_section $out $limit]] {
+        lassign $section count text
+        incr failed $count
+        lappend lines {*}$text
     }
     set channel [open $record w]
     puts -nonewline $channel [join $lines \n]

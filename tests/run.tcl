@@ -627,5 +627,62 @@ test "plot script with a two-tone table missing" {
     }
 }
 
+# large-signal record: ratings over corners, each kind limited at a different corner
+
+proc large_record {case} {
+    set record [file join [file dirname $::cases] .. build tests large_$case.rst]
+    file mkdir [file dirname $record]
+    file delete $record
+    set status [catch {exec [info nameofexecutable] [file join $::root benches large_record.tcl] \
+        [file join $::cases large $case] $record 1.95 2>@1} output]
+    set text ""
+    if {[file readable $record]} {
+        set channel [open $record r]
+        set text [read $channel]
+        close $channel
+    }
+    list $status $output $text
+}
+
+proc rated {text kind} {
+    if {![regexp -line "^    $kind +(\\S+)$" $text -> power]} {
+        error "no rating for $kind"
+    }
+    return $power
+}
+
+test "large record rates each kind at its own worst corner" {
+    lassign [large_record crossing] status output text
+    if {$status} {
+        error $output
+    }
+    foreach {kind expected} {gnss -10 ble -10 gnss_tone_ble_mode 10 ble_tone_gnss_mode none} {
+        set power [rated $text $kind]
+        if {$power ne $expected} {
+            error "$kind rated at $power, expected $expected"
+        }
+    }
+    if {![regexp {ip1db_ble_dbm +-16.25} $text]} {
+        error "compression headline missing"
+    }
+}
+
+test "large record with a run missing a figure" {
+    lassign [large_record missing] status output text
+    if {!$status || ![regexp {large_record: 1 runs failed} $output]} {
+        error "status $status, output '$output'"
+    }
+    if {[rated $text ble] ne "-10"} {
+        error "ble rated at [rated $text ble], expected -10"
+    }
+}
+
+test "large record with a garbled run folder" {
+    lassign [large_record garbled] status output text
+    if {!$status || ![regexp {unexpected run folder .*tt_cross_1.0_power_loud} $output]} {
+        error "status $status, output '$output'"
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,217 @@
+Peak voltage across every MOSFET of the LNA under a strong tone at a band centre
+.include ../top/lna_top.spice
+.include ../top/package.spice
+
+* one LNA behind 1.5 nH pins, the largest of the stab sweep, so the chip's rails bounce most
+vdd vdd 0 {vdd}
+xlna in pin band vdd_chip vss_chip 0 lna_top
+xpackage vdd_chip vss_chip pin vdd out 0 package lpin=1.5n
+vband level 0 dc 0
+rband level band 1k
+rload out 0 50
+
+* The available power in dBm and whether the tones also run in the other band's mode come
+* from the run (power and cross), read here through two idle sources.
+vpower power_level 0 dc {power}
+vcross cross_level 0 dc {cross}
+vtone tone 0 dc 0 sin(0 632.456m 1.575e9 5n)
+rsource tone in 50
+
+.control
+set num_threads=1
+save v(vdd_chip) v(vss_chip) v(band) v(out)
++ v(xlna.g) v(xlna.s) v(xlna.d) v(xlna.icore) v(xlna.ibuf) v(xlna.en)
++ v(xlna.pwell_in) v(xlna.pwell_load)
++ v(xlna.xcore.dm) v(xlna.xcore.x) v(xlna.xcore.r)
++ v(xlna.xbank_in.drain) v(xlna.xbank_in.middle) v(xlna.xbank_in.source)
++ v(xlna.xbank_in.gate_upper) v(xlna.xbank_in.gate_lower)
++ v(xlna.xbank_load.drain) v(xlna.xbank_load.middle) v(xlna.xbank_load.source)
++ v(xlna.xbank_load.gate_upper) v(xlna.xbank_load.gate_lower)
++ v(xlna.xbuffer.gate) v(xlna.xbuffer.src) v(xlna.xbuffer.gsink)
++ v(xlna.xbias.vn) v(xlna.xbias.vp) v(xlna.xbias.vr) v(xlna.xbias.kick)
++ v(xlna.xctrl.enb)
+let supply = @vdd[dc]
+let power = @vpower[dc]
+let cross = @vcross[dc]
+let amplitude = sqrt(8 * 50 * 1e-3 * 10^(power / 10))
+let label = abs(power)
+if power < 0
+  set tag = m{$&label}
+else
+  set tag = p{$&label}
+end
+
+* largest of gate-source, gate-drain and drain-source over the run, either way round
+define pair(d, g, s) max(max(vecmax(abs(g - s)), vecmax(abs(g - d))), vecmax(abs(d - s)))
+* reverse source-body of an nfet whose body is not its source, and drain-body, for the record
+define reverse_n(a, b, w) vecmax(min(a, b) - w)
+define drain_body(a, b, w) vecmax(max(a, b) - w)
+
+* Each run starts from the operating point with the tone at 5 ns, so the DC stress before it
+* counts too. 30 periods put every peak within a few mV of that of 200 ns.
+let overall = 0
+set overall_leader = none
+let body_overall = 0
+foreach frequency 1.575e9 2.45e9
+  if $frequency < 2e9
+    set tone = gnss
+  else
+    set tone = ble
+  end
+  let finish = 5n + 30 / $frequency
+  alter @vtone[sin] = [ 0 $&amplitude $frequency 5n ]
+
+  * band pin low for GNSS, at the supply for BLE
+  foreach level 0 1
+    if $level eq 0
+      set mode = gnss
+    else
+      set mode = ble
+    end
+    let own = 0
+    if $frequency < 2e9
+      if $level eq 0
+        let own = 1
+      end
+    else
+      if $level eq 1
+        let own = 1
+      end
+    end
+    if own > 0.5
+      set run = $tone
+    else
+      set run = {$tone}_tone_{$mode}_mode
+    end
+    if own > 0.5 | cross > 0.5
+      let bandlevel = $level * supply
+      alter vband dc = $&bandlevel
+      tran 10p $&finish 0 10p
+
+      * nets by their schematic names
+      let chip_vdd = v(vdd_chip)
+      let chip_vss = v(vss_chip)
+      let band_pin = v(band)
+      let g = v(xlna.g)
+      let s = v(xlna.s)
+      let d = v(xlna.d)
+      let icore = v(xlna.icore)
+      let ibuf = v(xlna.ibuf)
+      let en = v(xlna.en)
+      let dm = v(xlna.xcore.dm)
+      let x = v(xlna.xcore.x)
+      let r = v(xlna.xcore.r)
+      let in_drain = v(xlna.xbank_in.drain)
+      let in_middle = v(xlna.xbank_in.middle)
+      let in_source = v(xlna.xbank_in.source)
+      let in_gate_upper = v(xlna.xbank_in.gate_upper)
+      let in_gate_lower = v(xlna.xbank_in.gate_lower)
+      let in_pwell = v(xlna.pwell_in)
+      let load_drain = v(xlna.xbank_load.drain)
+      let load_middle = v(xlna.xbank_load.middle)
+      let load_source = v(xlna.xbank_load.source)
+      let load_gate_upper = v(xlna.xbank_load.gate_upper)
+      let load_gate_lower = v(xlna.xbank_load.gate_lower)
+      let load_pwell = v(xlna.pwell_load)
+      let buffer_gate = v(xlna.xbuffer.gate)
+      let buffer_src = v(xlna.xbuffer.src)
+      let buffer_gsink = v(xlna.xbuffer.gsink)
+      let vn = v(xlna.xbias.vn)
+      let vp = v(xlna.xbias.vp)
+      let vr = v(xlna.xbias.vr)
+      let kick = v(xlna.xbias.kick)
+      let enb = v(xlna.xctrl.enb)
+
+      * every MOSFET as drain, gate and source
+      let core_m1 = pair(dm, g, s)
+      let core_m2 = pair(d, icore, dm)
+      let core_mref = pair(x, r, s)
+      let core_mrefdummy = pair(x, s, s)
+      let core_mcas = pair(r, icore, x)
+      let bank_in_mupper = pair(in_drain, in_gate_upper, in_middle)
+      let bank_in_mlower = pair(in_middle, in_gate_lower, in_source)
+      let bank_load_mupper = pair(load_drain, load_gate_upper, load_middle)
+      let bank_load_mlower = pair(load_middle, load_gate_lower, load_source)
+      let buffer_mf = pair(chip_vdd, buffer_gate, buffer_src)
+      let buffer_mdiode = pair(ibuf, ibuf, chip_vss)
+      let buffer_msink = pair(buffer_src, buffer_gsink, chip_vss)
+      let bias_mp1 = pair(vn, vp, chip_vdd)
+      let bias_mp2 = pair(vp, vp, chip_vdd)
+      let bias_mn1 = pair(vn, vn, chip_vss)
+      let bias_mn2 = pair(vp, vn, vr)
+      let bias_mcore = pair(icore, vp, chip_vdd)
+      let bias_mbuf = pair(ibuf, vp, chip_vdd)
+      let bias_mkeep = pair(kick, chip_vss, chip_vdd)
+      let bias_msense = pair(kick, vn, chip_vss)
+      let bias_minject = pair(vp, kick, vn)
+      let ctrl_pen = pair(en, band_pin, chip_vdd)
+      let ctrl_nen = pair(en, band_pin, chip_vss)
+      let ctrl_penb = pair(enb, en, chip_vdd)
+      let ctrl_nenb = pair(enb, en, chip_vss)
+
+      * nfets whose body is not their source
+      let core_m2_body = reverse_n(d, dm, s)
+      let core_mcas_body = reverse_n(r, x, s)
+      let bank_in_mupper_body = reverse_n(in_drain, in_middle, in_pwell)
+      let bank_in_mlower_body = reverse_n(in_middle, in_source, in_pwell)
+      let bank_load_mupper_body = reverse_n(load_drain, load_middle, load_pwell)
+      let bank_load_mlower_body = reverse_n(load_middle, load_source, load_pwell)
+      let buffer_mf_body = reverse_n(chip_vdd, buffer_src, chip_vss)
+      let bias_mn2_body = reverse_n(vp, vr, chip_vss)
+      let bias_minject_body = reverse_n(vp, vn, chip_vss)
+      let core_m2_drain_body = drain_body(d, dm, s)
+
+      let highest = 0
+      set leader = none
+      foreach device core_m1 core_m2 core_mref core_mrefdummy core_mcas
+      + bank_in_mupper bank_in_mlower bank_load_mupper bank_load_mlower
+      + buffer_mf buffer_mdiode buffer_msink
+      + bias_mp1 bias_mp2 bias_mn1 bias_mn2 bias_mcore bias_mbuf bias_mkeep bias_msense bias_minject
+      + ctrl_pen ctrl_nen ctrl_penb ctrl_nenb
+        let stress = $device
+        echo "{$device}_{$run}_{$tag}_v = $&stress"
+        if stress > highest
+          let highest = stress
+          set leader = $device
+        end
+      end
+      echo "worst_{$run}_{$tag}_v = $&highest"
+      echo "highest pair in the $run run at $&power dBm: $leader"
+      if highest > overall
+        let overall = highest
+        set overall_leader = $leader
+      end
+
+      let body = 0
+      foreach device core_m2_body core_mcas_body
+      + bank_in_mupper_body bank_in_mlower_body bank_load_mupper_body bank_load_mlower_body
+      + buffer_mf_body bias_mn2_body bias_minject_body
+        let body = max(body, $device)
+      end
+      echo "body_{$run}_{$tag}_v = $&body"
+      echo "drain_body_m2_{$run}_{$tag}_v = $&core_m2_drain_body"
+      let body_overall = max(body_overall, body)
+
+      * gain over the last ten periods, for the record
+      let frequency = $frequency
+      let start = 5n + 20 / $frequency
+      let stop = 5n + 30 / $frequency
+      let wave = 6.283185307 * frequency * (time - 5n)
+      let in_phase = v(out) * sin(wave)
+      let quadrature = v(out) * cos(wave)
+      meas tran sum_i integ in_phase from=$&start to=$&stop
+      meas tran sum_q integ quadrature from=$&start to=$&stop
+      let output = 2 * sqrt(sum_i^2 + sum_q^2) * $frequency / 10
+      let gain = 10 * log10(output^2 / 100 / (1e-3 * 10^($&power / 10)))
+      echo "gain_{$run}_{$tag}_db = $&gain"
+      destroy $curplot
+    end
+  end
+end
+
+let worst_v = overall
+let body_worst_v = body_overall
+print worst_v body_worst_v
+echo "highest pair over the runs: $overall_leader"
+.endc
+.end
