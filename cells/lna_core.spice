@@ -3,16 +3,33 @@
 .subckt lna_core in g s d icore vdd
 
 * input DC block
-* Four 21.1 um units (3.6 pF). The series block narrows the tuning ratio of the input, so
+* Four 20.5 um units (3.4 pF). The series block narrows the tuning ratio of the input, so
 * its size sets the GNSS resonance against the BLE one once Lg centres BLE. Each unit's
 * bottom plate puts about 9 fF on g, which is why it is not the 8 pF of the first design.
-xcdc in g sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1 m=4
+xcdc in g sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 m=4
 
-* gain device and cascode
+* gain device and cascodes
 * 210 fingers of 1.15 um keep Cgs of the 240 um device and bring the gate to 1.6 ohm
 xm1 dm g s s sky130_fd_pr__nfet_01v8 w=241.5 l=0.15 nf=210 ad=36.43 as=38.86 pd=301.35 ps=321.44
 * 30 fingers of 5 um
-xm2 d icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=159.9 ps=170.56
+xm2 stack icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=159.9 ps=170.56
+* M3 splits the swing on d with M2, which alone would pass 1.95 V above -25 dBm. Its own
+* p-well in deep n-well sits on stack, because with the body on s it would leave M2 about
+* 0.15 V at ss_cold.
+xm3 d gate3 stack stack sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=159.9 ps=170.56
+* The gate of M3 follows vdd at the signal and s above about 2.6 GHz. Tied to vdd alone it
+* took the least K to 0.61 (BLE, ss_cold, 0.5 nH pins), and held to s alone it passed the
+* whole bounce of vdd on to M3 at 0 dBm (2.1 V). 200 ohm and 0.29 pF split the bounce
+* between M2 and M3.
+xrgate3 vdd gate3 s sky130_fd_pr__res_high_po w=5.73 l=2.24
+xcgate3 gate3 s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* d limiter
+* Diode-connected from d to vdd in a p-well on vdd, so its current stays in the tank loop. It
+* holds d within about 1.1 V above vdd at 0 dBm, where M3 would otherwise pass 1.95 V, and
+* it is off at the 0.3 V swing of a compressed output. The swing below vdd needs no device of
+* its own.
+xlimiter d d vdd vdd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 
 * No fixed Cex from g to s: the drawn gate network and the bottom plates of Cdc already add
 * more than its 44 fF.
@@ -22,10 +39,12 @@ xm2 d icore dm s sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=24.75 as=26.4 pd=
 xmref x r s s sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 nf=5 ad=1.139 as=1.139 pd=8.88 ps=8.88
 * The two dummies beside Mref sit between its drain and source, so they are held off on s.
 xmrefdummy x s s s sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 nf=2 ad=0.3795 as=0.3795 pd=2.96 ps=2.96
-* Two unit fingers of M2 run the replica at about a third of the current density of M2,
-* which lowers its VGS by about as much as the high drain voltage of M2 lowers the VGS of
-* M2, so Mref sits within 50 mV of the VDS of M1.
-xmcas r icore x s sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.3 pd=10.66 ps=21.32
+* One unit finger of M2 runs the replica at about two thirds of the current density of M2,
+* which lowers its VGS by about as much as the drain voltage of M2 under M3 lowers the VGS of
+* M2, so Mref sits within 40 mV of the VDS of M1.
+xmcas r icore x s sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The dummy beside Mcas sits between its drain and source, so it is held off on x.
+xmcasdummy r x x s sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * A diode stack of Mref and the replica needs 1.81 V at ss_cold, so the cascode gate
 * is lifted from the reference gate by this resistor instead, leaving M1 about 0.5 V.
 xrshift icore r s sky130_fd_pr__res_high_po w=0.69 l=10
@@ -39,6 +58,6 @@ xcvcas icore s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sets the BLE resonance of Ld with the off load bank, sized on the extracted netlists
 * because the drawn cascode and bank add their own capacitance on d
 * It returns to vdd beside Ld, because on s its current would move the source of M1.
-xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 .ends lna_core

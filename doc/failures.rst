@@ -203,3 +203,34 @@ These came up while fitting the Verilog-A model (R18 to R24 in the design review
   sweep runs after them.
 - `sp lin 2` from 1.575 to 2.45 GHz gave only its first point, so the sweep record reads the
   centres from 5 MHz sweeps.
+
+Second cascode and d limiter
+----------------------------
+
+M3 above M2 with its gate on vdd, and a 100 um diode-connected nfet_01v8 from d to vdd, held
+every core device under 1.95 V at 0 dBm, but the least Rollett K fell from 1.81 to 0.61 (stab,
+BLE, ss_cold, 0.5 nH pins, extracted core). Behind the vdd pin the gate of M3 is inductive, so
+the common-gate device shows a negative resistance near 7 to 9 GHz. Holding the gate to s
+alone (37 kohm from vdd, 0.8 pF to s) brought K back to 2.4, but then the whole bounce of vdd
+against s landed on M3, which reached 2.13 V drain to source at 0 dBm in BLE mode (ff_cold,
+1.5 nH pins, extracted core run as a schematic). A half-and-half split of the gate's
+capacitance between vdd and s was worse on both counts (K 0.91). The gate now takes 200 ohm
+from vdd and 0.29 pF to s, so it follows vdd at the signal and s above about 2.6 GHz. K reads
+1.80 at worst and M3 1.6 V.
+
+With M3 in place M2 runs at 0.35 to 0.56 V of VDS instead of about 1.2 V, and its VGS rises,
+so M1 lost about 40 mV of VDS against Mref. Two Mcas fingers left a mirror error of -5.8 % at
+ff_cold and -4.5 % at tt (core_op, schematic). One finger, with the second held off on x,
+runs the replica at two thirds of the current density of M2 and brings the error to -2.18 %
+at worst (ss_cold).
+
+A 50 um limiter let d rise 1.2 to 1.3 V above vdd and M3 reach 1.91 V in GNSS mode at 0 dBm
+(schematic). It is 100 um now. A second limiter device for the swing below vdd was tried at
+40 and 100 um and bought under 0.1 V on M3 for up to 90 fF more on d, so it was left out.
+
+The GNSS noise figure at ss_hot reads 4.61 dB with the core extracted, against 4.59 dB before
+and the 4.6 dB aimed for. M3 adds about 0.013 dB through the capacitance at stack, and the
+gate network about as much again. Three attempts did not close it: Ctank at 4.5 um read
+4.609 dB with the BLE centre at 2.56 GHz at tt; Cgate3 at 10 um read 4.607 dB with K down
+to 1.56; Cdc from 19.5 to 21.7 um (gate of M3 still on vdd) moved it by under 0.005 dB, and
+18.5 um made it 0.015 dB worse. Cdc stays at 20.5 um and Ctank at 5.0 um.

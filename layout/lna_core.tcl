@@ -1,10 +1,11 @@
-# LNA core: M1 array with its replica, cascode, DC block, bias parts and fixed capacitors
+# LNA core: M1 array with its replica, both cascodes, the d limiter, DC block, bias parts and
+# fixed capacitors
 
 # capacitor sides in um, re-tuned after extraction
 # Cex is left out while its side is 0, because the drawn gate already brings more than it.
 set cex_side 0
-set ctank_side 9.4
-set cdc_side 21.1
+set ctank_side 5.0
+set cdc_side 20.5
 set cdc_columns 4
 set cdc_rows 1
 
@@ -139,16 +140,16 @@ set rail_top_high [expr {$m2_y + 4.0}]
 # dm strap between the arrays
 rect metal2 [expr {[m2_column 0] - 0.13}] $rail_low [expr {[m2_column 32] + 0.13}] 8.6
 
-# M2 columns: odd and outer ones are dm, even ones are d and run up to the d bus
-# The dm columns are taken from their lower half and the d columns from their upper half, so
-# that the m2 of the two nets does not run side by side across the fingers.
-set d_bus_low [expr {$m2_y + 4.4}]
-set d_bus_high [expr {$m2_y + 5.4}]
+# M2 columns: odd and outer ones are dm, even ones are stack and run up to the stack bus
+# The dm columns are taken from their lower half and the stack columns from their upper half,
+# so that the m2 of the two nets does not run side by side across the fingers.
+set stack_low [expr {$m2_y + 4.4}]
+set stack_high [expr {$m2_y + 5.4}]
 for {set j 0} {$j <= 32} {incr j} {
     set x [m2_column $j]
     if {$j % 2 == 0 && $j > 0 && $j < 32} {
         column_via $x [expr {$m2_y + 1.2}] 1.15
-        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 0.05}] [expr {$x + 0.13}] $d_bus_high
+        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 0.05}] [expr {$x + 0.13}] $stack_high
     } else {
         column_via $x [expr {$m2_y - 1.2}] 1.15
         if {$j == 0 || $j >= 31} {
@@ -156,7 +157,7 @@ for {set j 0} {$j <= 32} {incr j} {
         }
     }
 }
-rect metal2 [expr {[m2_column 2] - 0.13}] $d_bus_low [expr {[m2_column 30] + 0.13}] $d_bus_high
+rect metal2 -7.47 $stack_low 8.77 $stack_high
 
 # M2 ring to s, down to the outer column of M1
 rect metal1 -7.95 [expr {$m2_y - 3.0}] -7.6 [expr {$m2_y - 2.4}]
@@ -183,7 +184,8 @@ rect metal2 [expr {[m2_column 0] - 0.13}] $rail_low [expr {[m2_column 1] + 0.13}
 gate_via [m2_finger 31] [expr {$m2_y + $m2_pad}]
 rect metal2 [expr {[m2_column 31] - 0.13}] [expr {$m2_y + $m2_pad - 0.13}] [expr {[m2_column 32] + 0.13}] [expr {$m2_y + $m2_pad + 0.13}]
 
-# Mcas: two fingers of M2's unit between dummies, its ring shared with M2's
+# Mcas: one finger of M2's unit between dummies, its ring shared with M2's
+# Finger 1 is the device. Finger 2 lies between r and x, so its gate goes to x and it stays off.
 set mcas_x 10.26
 place xmcas sky130_fd_pr__nfet_01v8 $mcas_x $m2_y w 5 l 0.15 nf 4 guard 1
 proc mcas_finger {k} {expr {$::mcas_x - 0.72 + 0.48 * $k}}
@@ -192,12 +194,14 @@ for {set j 0} {$j <= 4} {incr j} {
     set x [mcas_column $j]
     column_via $x $m2_y 2.35
     if {$j == 2} {
-        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 2.45}] [expr {$x + 0.13}] [expr {$d_bus_low + 0.5}]
+        rect metal2 [expr {$x - 0.13}] [expr {$m2_y - 2.45}] [expr {$x + 0.13}] [expr {$stack_low + 0.5}]
     } else {
         rect metal2 [expr {$x - 0.13}] $rail_low [expr {$x + 0.13}] [expr {$m2_y + ($j < 2 ? 2.45 : $m2_pad + 0.13)}]
     }
 }
-rect metal1 [expr {[mcas_finger 2] - 0.145}] $rail_high [expr {[mcas_finger 2] + 0.145}] [expr {$m2_y - $m2_pad + 0.05}]
+rect metal1 [expr {[mcas_finger 2] - 0.145}] [expr {$rail_high + 0.14}] [expr {[mcas_finger 2] + 0.145}] [expr {$m2_y - $m2_pad + 0.05}]
+gate_via [mcas_finger 2] 8.95
+rect metal2 [expr {[mcas_finger 2] - 0.13}] 8.2 [expr {[mcas_finger 2] + 0.25}] 9.17
 rect metal1 [expr {[mcas_finger 1] - 0.145}] [expr {$m2_y + $m2_pad - 0.05}] [expr {[mcas_finger 1] + 0.145}] $rail_top_low
 gate_via [mcas_finger 0] [expr {$m2_y - $m2_pad}]
 rect metal2 [expr {[mcas_column 0] - 0.13}] $rail_low [expr {[mcas_column 1] + 0.13}] [expr {$m2_y - $m2_pad + 0.13}]
@@ -211,7 +215,7 @@ rect metal2 [expr {[mcas_column 4] - 0.13}] 1.8 [expr {[mcas_column 4] + 0.13}] 
 # r from the drain of Mcas across to the r bus
 set r_bus_low 17.2
 set r_bus_high 17.7
-rect metal2 [expr {[mcas_column 2] - 0.13}] $d_bus_low $r_bus_high [expr {$d_bus_low + 0.5}]
+rect metal2 [expr {[mcas_column 2] - 0.13}] $stack_low $r_bus_high [expr {$stack_low + 0.5}]
 rect metal2 $r_bus_low -1.6 $r_bus_high 32.5
 
 # Mref: five unit fingers of M1 in the middle of a 9-finger array, beside the middle row of M1
@@ -294,13 +298,163 @@ rect metal4 20.8 15.4 [expr {$cvcas_x - 15.0}] 16.5
 rect metal3 [expr {$cvcas_x - 15.93}] $bus_bottom [expr {$cvcas_x - 11.5}] -7.0
 rect via2 [expr {$cvcas_x - 15.8}] -8.5 [expr {$cvcas_x - 11.7}] -7.95
 
-# Ctank from d to vdd, above the d bus
-set ctank_y [expr {$d_bus_high + 1.6 + $ctank_side / 2.0 + 0.2}]
-place xctank sky130_fd_pr__cap_mim_m3_1 0.5 $ctank_y w $ctank_side l $ctank_side
-rect via2 -4.0 [expr {$d_bus_low + 0.1}] -3.0 [expr {$d_bus_high - 0.1}]
-rect metal3 -4.1 $d_bus_low 1.6 [expr {$d_bus_high + 0.2}]
-rect via3 0.6 [expr {$d_bus_low + 0.3}] 1.5 [expr {$d_bus_high + 0.1}]
-rect metal4 0.5 [expr {$d_bus_low + 0.2}] 1.6 [expr {$ctank_y - $ctank_side / 2.0 + 0.3}]
+# M3: the second cascode, a row like M2 one more pitch to the right, in a deep n-well of its
+# own with its p-well on stack, so that it has no body effect
+# Its odd and outer columns (stack) sit over the stack columns of M2, and its even columns
+# (d) run up to the d bus. Both gate rails are gate3, joined on the right.
+set m3_x [expr {2 * $pitch}]
+set m3_y 21.7
+place xm3 sky130_fd_pr__nfet_01v8 $m3_x $m3_y w 5 l 0.15 nf 32 guard 1 viagl 100
+proc m3_finger {k} {expr {[m1_finger $k] + 0.96}}
+proc m3_column {j} {expr {[m1_column $j] + 0.96}}
+set well_left -9.4
+set well_right 11.3
+set well_bottom 16.2
+set well_top 37.33
+set tap_right [expr {$well_right - 0.03}]
+set tap_top [expr {$well_top - 0.03}]
+set m3_rail_low 17.6
+set m3_rail_high 18.2
+set m3_top_low 25.2
+set m3_top_high 25.8
+set d_low 26.4
+set d_high 27.4
+for {set j 0} {$j <= 32} {incr j} {
+    set x [m3_column $j]
+    if {$j % 2 == 0 && $j > 0 && $j < 32} {
+        column_via $x [expr {$m3_y + 1.2}] 1.15
+        rect metal2 [expr {$x - 0.13}] [expr {$m3_y - 0.05}] [expr {$x + 0.13}] $d_high
+    } else {
+        column_via $x [expr {$m3_y - 1.2}] 1.15
+        set top [expr {$j == 0 ? $m3_y + 0.05 : ($j >= 31 ? $m3_y + $m2_pad + 0.13 : $m3_y + 0.05)}]
+        rect metal2 [expr {$x - 0.13}] $stack_low [expr {$x + 0.13}] $top
+    }
+}
+for {set k 2} {$k <= 30} {incr k 2} {
+    set x [m3_finger $k]
+    rect metal1 [expr {$x - 0.145}] $m3_rail_high [expr {$x + 0.145}] [expr {$m3_y - $m2_pad + 0.05}]
+}
+for {set k 1} {$k <= 29} {incr k 2} {
+    set x [m3_finger $k]
+    rect metal1 [expr {$x - 0.145}] [expr {$m3_y + $m2_pad - 0.05}] [expr {$x + 0.145}] $m3_top_low
+}
+rect metal1 -5.8 $m3_rail_low 10.1 $m3_rail_high
+rect metal1 -8.1 $m3_top_low 10.1 $m3_top_high
+rect metal1 9.6 $m3_rail_low 10.1 $m3_top_high
+
+# M3 dummies, tied to stack
+gate_via [m3_finger 0] [expr {$m3_y - $m2_pad}]
+rect metal2 [expr {[m3_column 0] - 0.13}] [expr {$m3_y - $m2_pad - 0.13}] [expr {[m3_column 1] + 0.13}] [expr {$m3_y - $m2_pad + 0.13}]
+gate_via [m3_finger 31] [expr {$m3_y + $m2_pad}]
+rect metal2 [expr {[m3_column 31] - 0.13}] [expr {$m3_y + $m2_pad - 0.13}] [expr {[m3_column 32] + 0.13}] [expr {$m3_y + $m2_pad + 0.13}]
+
+# M3 p-well ring to stack, from the left end of the stack bus
+rect metal1 -7.47 [expr {$m3_y - 3.0}] -7.12 [expr {$m3_y - 2.4}]
+rect via1 -7.42 [expr {$m3_y - 2.95}] -7.16 [expr {$m3_y - 2.45}]
+rect metal2 -7.47 $stack_low -7.12 [expr {$m3_y - 2.4}]
+
+# limiter: a diode-connected row from d to vdd above M3, in its own p-well on vdd
+# An n-well strip across the deep n-well splits it from the p-well of M3. Odd columns are d
+# and run down to the d bus, even and outer columns are vdd and run up to the vdd bus.
+set limiter_x $m3_x
+set limiter_y 32.0
+place xlimiter sky130_fd_pr__nfet_01v8 $limiter_x $limiter_y w 5 l 0.15 nf 20 guard 1 viagr 100
+proc limiter_finger {k} {expr {$::limiter_x - 4.56 + 0.48 * $k}}
+proc limiter_column {j} {expr {$::limiter_x - 4.8 + 0.48 * $j}}
+set vdd_low 36.6
+set vdd_high 37.6
+for {set j 0} {$j <= 20} {incr j} {
+    set x [limiter_column $j]
+    if {$j % 2 == 1} {
+        column_via $x [expr {$limiter_y - 1.2}] 1.15
+        rect metal2 [expr {$x - 0.13}] $d_low [expr {$x + 0.13}] [expr {$limiter_y + 0.05}]
+    } else {
+        column_via $x [expr {$limiter_y + 1.2}] 1.15
+        rect metal2 [expr {$x - 0.13}] [expr {$limiter_y - 0.05}] [expr {$x + 0.13}] $vdd_high
+    }
+}
+
+# limiter gates to d, a rail on each side of the row joined on the left
+set limiter_bottom_high 28.4
+set limiter_top_low 35.5
+set limiter_top_high 36.0
+rect metal1 -5.5 [expr {$d_low + 0.2}] 5.7 $limiter_bottom_high
+rect metal1 -5.5 $limiter_top_low 5.7 $limiter_top_high
+rect metal1 -5.5 [expr {$d_low + 0.2}] -5.0 $limiter_top_high
+rect via1 -4.0 [expr {$d_low + 0.3}] 5.5 [expr {$d_high - 0.1}]
+for {set k 0} {$k <= 18} {incr k 2} {
+    set x [limiter_finger $k]
+    rect metal1 [expr {$x - 0.145}] $limiter_bottom_high [expr {$x + 0.145}] [expr {$limiter_y - $m2_pad + 0.05}]
+}
+for {set k 1} {$k <= 19} {incr k 2} {
+    set x [limiter_finger $k]
+    rect metal1 [expr {$x - 0.145}] [expr {$limiter_y + $m2_pad - 0.05}] [expr {$x + 0.145}] $limiter_top_low
+}
+
+# d bus between the rows, over the n-well strip
+rect metal2 -6.3 $d_low 8.0 $d_high
+box values [expr {$well_left + 0.4}] 26.3 [expr {$well_right - 0.4}] 27.73
+paint nwell
+
+# deep n-well under M3 and the limiter, tapped to vdd on the right and at the top
+# The kit's procedure reads the box in internal units; under microns it draws nothing.
+box values $well_left $well_bottom $well_right $well_top
+units internal
+sky130::deep_nwell_draw
+units microns
+rect viali [expr {$tap_right - 0.085}] [expr {$well_bottom + 0.3}] [expr {$tap_right + 0.085}] [expr {$tap_top - 0.3}]
+rect metal1 [expr {$tap_right - 0.145}] [expr {$well_bottom + 0.2}] [expr {$tap_right + 0.145}] [expr {$tap_top + 0.145}]
+rect viali -3.8 [expr {$tap_top - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_top + 0.085}]
+rect metal1 -4.0 [expr {$tap_top - 0.145}] [expr {$tap_right + 0.145}] [expr {$tap_top + 0.145}]
+
+# limiter p-well ring to the tap, and the vdd bus over the top tap
+rect metal1 [expr {$limiter_x + 5.2}] [expr {$limiter_y - 0.3}] $tap_right [expr {$limiter_y + 0.3}]
+rect metal2 -4.0 $vdd_low [expr {$tap_right + 0.145}] $vdd_high
+rect via1 -3.8 [expr {$tap_top - 0.13}] [expr {$tap_right - 0.3}] [expr {$tap_top + 0.13}]
+
+# Ctank from d to vdd, above the vdd bus
+# The top plate (d) is fed by an m4 strip from the left end of the d bus, clear of the
+# limiter, and the bottom plate drops onto the vdd bus.
+set ctank_x -3.3
+set ctank_y [expr {$vdd_high + 1.0 + $ctank_side / 2.0 + 0.2}]
+place xctank sky130_fd_pr__cap_mim_m3_1 $ctank_x $ctank_y w $ctank_side l $ctank_side
+rect via2 -6.1 [expr {$d_low + 0.1}] -5.3 [expr {$d_high - 0.1}]
+rect metal3 -6.3 $d_low -5.1 $d_high
+rect via3 -6.1 [expr {$d_low + 0.1}] -5.3 [expr {$d_high - 0.1}]
+rect metal4 -6.25 [expr {$d_low + 0.05}] -5.15 [expr {$ctank_y - $ctank_side / 2.0 + 0.3}]
+rect metal3 -3.0 [expr {$vdd_low}] 0.0 [expr {$ctank_y - $ctank_side / 2.0}]
+rect via2 -2.8 [expr {$vdd_low + 0.1}] -0.2 [expr {$vdd_high - 0.1}]
+
+# gate3 from the left end of the top rail up to m4, on to Cgate3
+set gate3_y [expr {($m3_top_low + $m3_top_high) / 2.0}]
+rect via1 -7.9 [expr {$gate3_y - 0.13}] -7.64 [expr {$gate3_y + 0.13}]
+rect metal2 -14.3 $m3_top_low -7.5 $m3_top_high
+rect via2 -7.95 [expr {$gate3_y - 0.2}] -7.55 [expr {$gate3_y + 0.2}]
+rect metal3 -8.1 [expr {$gate3_y - 0.35}] -7.4 [expr {$gate3_y + 0.35}]
+rect via3 -8.0 [expr {$gate3_y - 0.25}] -7.5 [expr {$gate3_y + 0.25}]
+
+# Cgate3 from gate3 to s, left of the deep n-well, fed at its lower edge
+# The generator puts the bottom-plate contact on m4 along the right side, so the top plate
+# is fed from below and the unit sits clear above the gate3 line.
+set cgate3_side 12
+set cgate3_x -16.5
+set cgate3_y [expr {$gate3_y + 7.1}]
+place xcgate3 sky130_fd_pr__cap_mim_m3_1 $cgate3_x $cgate3_y w $cgate3_side l $cgate3_side
+rect metal4 -12.5 [expr {$gate3_y - 0.4}] -7.45 [expr {$gate3_y + 0.4}]
+rect metal4 -12.5 [expr {$gate3_y - 0.4}] -11.5 [expr {$cgate3_y - $cgate3_side / 2.0 + 0.3}]
+rect via2 -17.5 [expr {$bus_bottom + 0.1}] -16.5 [expr {$bus_top - 0.1}]
+rect metal3 -17.6 $bus_bottom -16.4 [expr {$cgate3_y - $cgate3_side / 2.0 + 0.5}]
+
+# Rgate3 from vdd down to gate3, beside the deep n-well
+# Its top head sits on the vdd bus, and its bottom head drops to the gate3 line on m2.
+set rgate3_x -14.0
+set rgate3_y 35.0
+place xrgate3 sky130_fd_pr__res_high_po_5p73 $rgate3_x $rgate3_y l 2.24 guard 1 viagb 100
+rect metal2 -16.5 $vdd_low -4.0 $vdd_high
+rect via1 [expr {$rgate3_x - 2.0}] [expr {$vdd_low + 0.2}] [expr {$rgate3_x + 2.0}] [expr {$vdd_high - 0.2}]
+rect via1 [expr {$rgate3_x - 2.0}] [expr {$rgate3_y - 2.9}] [expr {$rgate3_x + 2.0}] [expr {$rgate3_y - 1.3}]
+rect metal2 [expr {$rgate3_x - 2.1}] [expr {$rgate3_y - 3.0}] [expr {$rgate3_x + 2.1}] [expr {$rgate3_y - 1.2}]
+rect metal2 -14.3 $m3_top_low -13.7 [expr {$rgate3_y - 1.2}]
 
 # Cex from g to s, below the left end of the s bus
 set cex_x -15.5
@@ -343,12 +497,14 @@ rect metal4 $cdc_left [expr {$cdc_bottom - 2.8}] [expr {-$cdc_left}] [expr {$cdc
 label_on in metal4 -1.0 [expr {$cdc_bottom - 2.0}] 1.0 [expr {$cdc_bottom - 1.0}] 1
 label_on g metal3 [expr {-$spine_out}] -12.0 [expr {-$spine_in}] -11.0 1
 label_on s metal2 -6.0 $bus_bottom -5.0 $bus_top 1
-label_on d metal2 -1.0 $d_bus_low 0.0 $d_bus_high 1
+label_on d metal2 -1.0 $d_low 0.0 $d_high 1
 label_on icore metal1 -9.6 10.0 -9.0 11.0 1
-label_on vdd metal3 2.0 [expr {$ctank_y - 1.0}] 3.0 $ctank_y 1
+label_on vdd metal2 2.0 $vdd_low 3.0 $vdd_high 1
 label_on dm metal2 -4.0 $rail_low -3.0 8.6
 label_on x metal2 13.0 1.8 14.0 2.3
 label_on r metal2 $r_bus_low 20.0 $r_bus_high 21.0
+label_on stack metal2 -4.0 $stack_low -3.0 $stack_high
+label_on gate3 metal1 8.0 $m3_top_low 9.0 $m3_top_high
 
 select top cell
 drc on
