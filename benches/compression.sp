@@ -23,8 +23,8 @@ let supply = @vdd[dc]
 * already at their DC levels there. The tone starts at 5 ns and periods 10 to 30 are read.
 * Periods 10 to 20 read the same small-signal gain as periods 20 to 30 within 0.01 dB, and
 * a 5 ps largest step the same as 10 ps within 0.003 dB.
-let powers = vector(13)
-let gains = vector(13)
+let powers = vector(12)
+let gains = vector(12)
 foreach centre 1.575e9 2.45e9
   let frequency = $centre
   if $centre < 2e9
@@ -39,7 +39,7 @@ foreach centre 1.575e9 2.45e9
   let finish = 5n + 30.5 / frequency
 
   let index = 0
-  foreach power -60 -50 -45 -42 -40 -38 -36 -34 -32 -30 -28 -25 -20
+  foreach power -60 -45 -40 -35 -30 -27 -24 -21 -18 -15 -12 -9
     let powers[index] = $power
     let available = 1e-3 * 10^($power / 10)
     let amplitude = sqrt(8 * 50 * available)
@@ -64,14 +64,13 @@ foreach centre 1.575e9 2.45e9
     let index = index + 1
   end
 
-  * 1 dB compression against -60 dBm and against -40 dBm, interpolated between points
-  * The -40 dBm tone already compresses the BLE gain by about 0.3 dB at tt, so the figure
-  * against -60 dBm is the datasheet one.
+  * 1 dB compression against -60 dBm (the datasheet figure) and against -40 dBm,
+  * interpolated between points
   let small_signal = gains[0]
-  let reference = gains[4]
+  let reference = gains[2]
   echo "gain_{$band}_small_db = $&small_signal"
   echo "gain_{$band}_reference_db = $&reference"
-  foreach point 0 4
+  foreach point 0 2
     let target = gains[$point] - 1
     let ip1db = 1000
     let index = $point + 1

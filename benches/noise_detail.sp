@@ -1,4 +1,4 @@
-Noise contributions in GNSS mode
+Noise contributions in both bands
 .include ../top/lna_top.spice
 .include ../top/package.spice
 .options sparse
@@ -12,26 +12,47 @@ vsource_gnss src_gnss 0 dc 0 ac 1
 rsource_gnss src_gnss in_gnss 50 noisy=0
 rload_gnss out_gnss 0 50 noisy=0
 
+xble in_ble pin_ble band_ble vdd_ble vss_ble 0 lna_top
+xpackage_ble vdd_ble vss_ble pin_ble vdd out_ble 0 package
+vband_ble band_pin_ble 0 {vdd}
+rband_ble band_pin_ble band_ble 1k
+vsource_ble src_ble 0 dc 0 ac 1
+rsource_ble src_ble in_ble 50 noisy=0
+rload_ble out_ble 0 50 noisy=0
+
 .control
 set num_threads=1
 set sqrnoise
-noise v(out_gnss) vsource_gnss lin 1 1.575e9 1.575e9 1
 
 * each share is that device's noise over the 290 K source noise at the output
-let source = onoise_spectrum / inoise_spectrum * 4 * 1.380649e-23 * 290 * 50
-let share_m1 = onoise.m.xgnss.xcore.xm1.msky130_fd_pr__nfet_01v8 / source
-let share_m2 = onoise.m.xgnss.xcore.xm2.msky130_fd_pr__nfet_01v8 / source
-let share_lg = onoise_r.xgnss.xlg.rseries / source + onoise_r.xgnss.xlg.rshunt / source
-let share_ls = onoise_r.xgnss.xls.rseries / source + onoise_r.xgnss.xls.rshunt / source
-let share_ld = onoise_r.xgnss.xld.rseries / source + onoise_r.xgnss.xld.rshunt / source
-let share_rb = onoise_r.xgnss.xcore.xrb.rbody / source + onoise_r.xgnss.xcore.xrb.rhead / source
-let share_bank_in = onoise.m.xgnss.xbank_in.xmupper.msky130_fd_pr__nfet_01v8 / source + onoise.m.xgnss.xbank_in.xmlower.msky130_fd_pr__nfet_01v8 / source
-let share_bank_load = onoise.m.xgnss.xbank_load.xmupper.msky130_fd_pr__nfet_01v8 / source + onoise.m.xgnss.xbank_load.xmlower.msky130_fd_pr__nfet_01v8 / source
-let share_follower = onoise.m.xgnss.xbuffer.xmf.msky130_fd_pr__nfet_01v8 / source
-let share_sink = onoise.m.xgnss.xbuffer.xmsink.msky130_fd_pr__nfet_01v8 / source
-let share_sink_filter = onoise_r.xgnss.xbuffer.xrfilt.rbody / source
-let share_mref = onoise.m.xgnss.xcore.xmref.msky130_fd_pr__nfet_01v8 / source
-let noise_factor = 1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50)
-print noise_factor share_m1 share_m2 share_lg share_ls share_ld share_rb share_bank_in share_bank_load share_follower share_sink share_sink_filter share_mref
+foreach centre 1.575e9 2.45e9
+  if $centre < 2e9
+    set band = gnss
+  else
+    set band = ble
+  end
+  noise v(out_{$band}) vsource_{$band} lin 1 $centre $centre 1
+  let source = onoise_spectrum / inoise_spectrum * 4 * 1.380649e-23 * 290 * 50
+  let noise_factor_{$band} = 1 + inoise_spectrum / (4 * 1.380649e-23 * 290 * 50)
+  let share_m1_{$band} = onoise.m.x{$band}.xcore.xm1.msky130_fd_pr__nfet_01v8 / source
+  let share_m2_{$band} = onoise.m.x{$band}.xcore.xm2.msky130_fd_pr__nfet_01v8 / source
+  let share_lg_{$band} = (onoise_r.x{$band}.xlg.rseries + onoise_r.x{$band}.xlg.rshunt) / source
+  let share_ls_{$band} = (onoise_r.x{$band}.xls.rseries + onoise_r.x{$band}.xls.rshunt) / source
+  let share_ld_{$band} = (onoise_r.x{$band}.xld.rseries + onoise_r.x{$band}.xld.rshunt) / source
+  let share_rb_{$band} = (onoise_r.x{$band}.xcore.xrb.rbody + onoise_r.x{$band}.xcore.xrb.rhead) / source
+  let share_bank_in_{$band} = (onoise.m.x{$band}.xbank_in.xmupper.msky130_fd_pr__nfet_01v8 + onoise.m.x{$band}.xbank_in.xmlower.msky130_fd_pr__nfet_01v8) / source
+  let share_bank_load_{$band} = (onoise.m.x{$band}.xbank_load.xmupper.msky130_fd_pr__nfet_01v8 + onoise.m.x{$band}.xbank_load.xmlower.msky130_fd_pr__nfet_01v8) / source
+  let share_mref_{$band} = onoise.m.x{$band}.xcore.xmref.msky130_fd_pr__nfet_01v8 / source
+
+  * output stage, and its share in all
+  let share_follower_{$band} = onoise.m.x{$band}.xbuffer.xmf.msky130_fd_pr__nfet_01v8 / source
+  let share_follower_drain_{$band} = (onoise_r.x{$band}.xbuffer.xrdrain.rbody + onoise_r.x{$band}.xbuffer.xrdrain.rhead) / source
+  let share_sink_{$band} = onoise.m.x{$band}.xbuffer.xmsink.msky130_fd_pr__nfet_01v8 / source
+  let share_sink_bias_{$band} = (onoise_r.x{$band}.xbuffer.xrfilt.rbody + onoise_r.x{$band}.xbuffer.xrsink.rbody) / source
+  let share_gain_step_{$band} = (onoise_r.x{$band}.xbuffer.xrseries.rbody + onoise_r.x{$band}.xbuffer.xrseries.rhead + onoise.m.x{$band}.xbuffer.xmswitch.msky130_fd_pr__nfet_01v8 + onoise_r.x{$band}.xbuffer.xrload.rbody + onoise_r.x{$band}.xbuffer.xrload.rhead + onoise.m.x{$band}.xbuffer.xpload.msky130_fd_pr__pfet_01v8) / source
+  let share_buffer_{$band} = share_follower_{$band} + share_follower_drain_{$band} + share_sink_{$band} + share_sink_bias_{$band} + share_gain_step_{$band}
+  print noise_factor_{$band} share_m1_{$band} share_m2_{$band} share_lg_{$band} share_ls_{$band} share_ld_{$band} share_rb_{$band} share_bank_in_{$band} share_bank_load_{$band} share_mref_{$band}
+  print share_follower_{$band} share_follower_drain_{$band} share_sink_{$band} share_sink_bias_{$band} share_gain_step_{$band} share_buffer_{$band}
+end
 .endc
 .end

@@ -30,117 +30,65 @@ save v(out_gnss) v(out_ble)
 * 25 MHz spacing keeps the run short, and the products then sit 25 MHz outside the tones,
 * where the tank is within about 0.3 dB of its centre.
 
-* -50 dBm available a tone, 2.0000 mV peak EMF
-alter @vlow_gnss[sin] = [ 0 0.002 1.575e9 0 ]
-alter @vhigh_gnss[sin] = [ 0 0.002 1.6e9 0 ]
-alter @vlow_ble[sin] = [ 0 0.002 2.45e9 0 ]
-alter @vhigh_ble[sin] = [ 0 0.002 2.475e9 0 ]
-tran 1p 50n 0 10p
-let wave = 6.283185307179586 * 1.575e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let fund_gnss_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 1.55e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let low_gnss_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 1.625e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let high_gnss_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let third_gnss_1_dbm = (low_gnss_1_dbm + high_gnss_1_dbm) / 2
-let iip3_gnss_1_dbm = -50 + (fund_gnss_1_dbm - third_gnss_1_dbm) / 2
-print fund_gnss_1_dbm third_gnss_1_dbm iip3_gnss_1_dbm
-set iip3_gnss_1 = "$&iip3_gnss_1_dbm"
-set third_gnss_1 = "$&third_gnss_1_dbm"
-let wave = 6.283185307179586 * 2.45e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let fund_ble_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 2.425e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let low_ble_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 2.5e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let high_ble_1_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let third_ble_1_dbm = (low_ble_1_dbm + high_ble_1_dbm) / 2
-let iip3_ble_1_dbm = -50 + (fund_ble_1_dbm - third_ble_1_dbm) / 2
-print fund_ble_1_dbm third_ble_1_dbm iip3_ble_1_dbm
-set iip3_ble_1 = "$&iip3_ble_1_dbm"
-set third_ble_1 = "$&third_ble_1_dbm"
+* Each band gets a pair of levels 5 dB apart, -40 and -35 dBm available a tone in GNSS mode
+* and -35 and -30 dBm in BLE mode, where the gain is lower. They put the products of a -12 dBm
+* intercept 40 to 50 dB under the tones, far above the floor of the run, and the products'
+* slope between the two levels shows whether the stage is still short of compression. The
+* BLE products rose by about 3.7 dB a dB at tt even from -40 dBm, so the intercept read at
+* the upper level is the safer figure.
+foreach step 0 1
+  let level_gnss = -40 + 5 * $step
+  let level_ble = -35 + 5 * $step
+  let emf_gnss = sqrt(8 * 50 * 1e-3 * 10^(level_gnss / 10))
+  let emf_ble = sqrt(8 * 50 * 1e-3 * 10^(level_ble / 10))
+  alter @vlow_gnss[sin] = [ 0 $&emf_gnss 1.575e9 0 ]
+  alter @vhigh_gnss[sin] = [ 0 $&emf_gnss 1.6e9 0 ]
+  alter @vlow_ble[sin] = [ 0 $&emf_ble 2.45e9 0 ]
+  alter @vhigh_ble[sin] = [ 0 $&emf_ble 2.475e9 0 ]
+  tran 1p 50n 0 10p
 
-* -45 dBm available a tone, 3.5566 mV peak EMF
-alter @vlow_gnss[sin] = [ 0 0.003556559 1.575e9 0 ]
-alter @vhigh_gnss[sin] = [ 0 0.003556559 1.6e9 0 ]
-alter @vlow_ble[sin] = [ 0 0.003556559 2.45e9 0 ]
-alter @vhigh_ble[sin] = [ 0 0.003556559 2.475e9 0 ]
-tran 1p 50n 0 10p
-let wave = 6.283185307179586 * 1.575e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let fund_gnss_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 1.55e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let low_gnss_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 1.625e+09 * time
-let in_phase = v(out_gnss) * sin(wave)
-let quadrature = v(out_gnss) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let high_gnss_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let third_gnss_2_dbm = (low_gnss_2_dbm + high_gnss_2_dbm) / 2
-let iip3_gnss_2_dbm = -45 + (fund_gnss_2_dbm - third_gnss_2_dbm) / 2
-print fund_gnss_2_dbm third_gnss_2_dbm iip3_gnss_2_dbm
-set iip3_gnss_2 = "$&iip3_gnss_2_dbm"
-set third_gnss_2 = "$&third_gnss_2_dbm"
-let wave = 6.283185307179586 * 2.45e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let fund_ble_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 2.425e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let low_ble_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let wave = 6.283185307179586 * 2.5e+09 * time
-let in_phase = v(out_ble) * sin(wave)
-let quadrature = v(out_ble) * cos(wave)
-meas tran sum_i integ in_phase from=10n to=50n
-meas tran sum_q integ quadrature from=10n to=50n
-let high_ble_2_dbm = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
-let third_ble_2_dbm = (low_ble_2_dbm + high_ble_2_dbm) / 2
-let iip3_ble_2_dbm = -45 + (fund_ble_2_dbm - third_ble_2_dbm) / 2
-print fund_ble_2_dbm third_ble_2_dbm iip3_ble_2_dbm
-set iip3_ble_2 = "$&iip3_ble_2_dbm"
-set third_ble_2 = "$&third_ble_2_dbm"
+  * each tone and product as its power into 50 ohm, from one cycle-exact Fourier sum
+  foreach centre 1.575e9 2.45e9
+    let tones = vector(3)
+    let tones[0] = $centre
+    let tones[1] = $centre - 25e6
+    let tones[2] = $centre + 50e6
+    if $centre < 2e9
+      set band = gnss
+      let level = -40 + 5 * $step
+    else
+      set band = ble
+      let level = -35 + 5 * $step
+    end
+    let label = abs(level)
+    let power = vector(3)
+    let index = 0
+    while index < 3
+      let wave = 6.283185307179586 * tones[index] * time
+      let in_phase = v(out_{$band}) * sin(wave)
+      let quadrature = v(out_{$band}) * cos(wave)
+      meas tran sum_i integ in_phase from=10n to=50n
+      meas tran sum_q integ quadrature from=10n to=50n
+      let power[index] = 10 * log10((2 * sqrt(sum_i^2 + sum_q^2) / 40n)^2 / 100 / 1e-3)
+      let index = index + 1
+    end
+    let fund = power[0]
+    let third = (power[1] + power[2]) / 2
+    let iip3 = level + (fund - third) / 2
+    echo "fund_{$band}_m{$&label}_dbm = $&fund"
+    echo "third_{$band}_m{$&label}_dbm = $&third"
+    echo "iip3_{$band}_m{$&label}_dbm = $&iip3"
+    set third_{$band}_{$step} = "$&third"
+    set iip3_{$band}_{$step} = "$&iip3"
+  end
+  destroy $curplot
+end
 
-* intercept from the lower point, and the products' slope between the two
-let iip3_gnss_dbm = $iip3_gnss_1
-let iip3_ble_dbm = $iip3_ble_1
-let im3_slope_gnss = ($third_gnss_2 - $third_gnss_1) / 5
-let im3_slope_ble = ($third_ble_2 - $third_ble_1) / 5
+* intercept from the lower pair, and the products' slope between the two
+let iip3_gnss_dbm = $iip3_gnss_0
+let iip3_ble_dbm = $iip3_ble_0
+let im3_slope_gnss = ($third_gnss_1 - $third_gnss_0) / 5
+let im3_slope_ble = ($third_ble_1 - $third_ble_0) / 5
 print iip3_gnss_dbm iip3_ble_dbm im3_slope_gnss im3_slope_ble
 .endc
 .end

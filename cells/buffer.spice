@@ -1,23 +1,48 @@
-* Source-follower output buffer into 50 ohm
+* Output buffer: follower with an antiphase sink, and the BLE gain step
 
-.subckt buffer in out ibuf vdd vss
+.subckt buffer in out ibuf en vdd vss
 
 * follower
 * The gate resistor cancels the negative input resistance that the capacitive source load
 * gives the follower, which took the core two-port's K to 0.73 at 7.8 GHz (BLE, ff_cold).
+* 172 ohm with its heads
 xrgate in gate vss sky130_fd_pr__res_high_po w=5.73 l=1.76
-* 20 fingers give 1/gm near 47 ohm at 1.5 mA
-xmf vdd gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 20 fingers give 1/gm near 53 ohm at 1.47 mA
+xmf fdrain gate src vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* The drain resistor turns the follower's signal current into an antiphase drive for the sink,
+* so the sink pulls harder as the follower lets go. 80 to 110 ohm (gm of the sink times Rd
+* near 2) was best of 40 to 230 ohm in two tones, because more puts the drain pole near the
+* band. This is 100 ohm with its heads.
+xrdrain vdd fdrain vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
-* 1:30 sink mirror from ibuf
+* sink, 1:26 from ibuf
 xmdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsink src gsink vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* 26 fingers keep the whole buffer within 1.5 mA
+xmsink src gsink vss vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
 * The mirror gate is filtered at about 2 MHz because its noise would reach the port unfiltered.
-xrfilt ibuf gsink vss sky130_fd_pr__res_high_po w=0.35 l=40
-xcfilt gsink vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrfilt ibuf gfilt vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcfilt gfilt vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 21 kohm isolates the filter from the drive
+xrsink gfilt gsink vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 1 pF, ten times the sink's gate capacitance
+xcsink fdrain gsink sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output coupling
 * 8 pF is 13 ohm at 1.575 GHz against the 50 ohm port
-xcout src out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcout src outi sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* BLE gain step
+* en is low in BLE mode. The switch then opens and leaves 130 ohm in series with the port,
+* and the pfet loads d with about 1.1 kohm. Together they take about 11 dB off the BLE gain,
+* so the follower's output intercept (about +7 dBm) sets an input intercept of -8 to -10 dBm.
+* Most of the step is at the output, because loading d alone lowers the BLE rejection dB for
+* dB.
+xrseries outi out vss sky130_fd_pr__res_high_po w=5.73 l=1
+* 100 um is 6 ohm in GNSS mode, fully on because the port sits at 0 V
+xmswitch outi en out vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 300 ohm on and 830 ohm of res_high_po. d sits within 30 mV of VDD, so the load draws
+* only 20 to 30 uA.
+xpload in en lsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrload lsw vdd vss sky130_fd_pr__res_high_po w=2.85 l=6
 
 .ends buffer

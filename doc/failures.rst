@@ -203,3 +203,38 @@ These came up while fitting the Verilog-A model (R18 to R24 in the design review
   sweep runs after them.
 - `sp lin 2` from 1.575 to 2.45 GHz gave only its first point, so the sweep record reads the
   centres from 5 MHz sweeps.
+
+BLE gain step on the tank alone
+-------------------------------
+
+The first BLE gain step loaded d with a pfet of 20 um and 300 ohm of res_high_po, switched by
+en. It took the BLE gain at tt from 27.3 to 21.4 dB but the BLE rejection from 11.6 to 5.1 dB,
+under the 6 dB row (sp, tt, extracted core and banks, schematic buffer). At 1.575 GHz the BLE
+tank is reactive, so a resistor across it lowers the gain at 2.45 GHz and hardly at all at
+1.575 GHz, and the rejection falls dB for dB with the step. Its on-state capacitance also moved
+the BLE peak from 2.475 to 2.315 GHz. The load on d is now 1.1 kohm through a 10 um pfet, about
+3 dB of the step, and the rest is a 130 ohm res_high_po in series with the output that an nfet
+shorts in GNSS mode. BLE rejection then reads 8.2 dB at ff_cold, its lowest corner.
+
+The same first cell wired the pfet's drain to a net d inside the buffer, which is not a port,
+so the load floated and the first sp run read no gain step at all. The drain is on the input
+port now, and d_load reads each band state of the buffer on its own.
+
+Short res_high_po is mostly heads
+---------------------------------
+
+The follower's drain resistor was swept by its length at 5.73 um, and l=0.1 was taken for
+about 6 ohm. The operating point read 78 ohm, because each head of a 5.73 um res_high_po adds
+about 35 ohm, so the sweep that seemed to run from 6 to 160 ohm ran from 78 to 230 ohm. The
+values in the buffer now count the heads, and the drain resistor is 100 ohm at l=0.5, the
+shortest that the kit's generator draws.
+
+Series capacitor as the output step
+-----------------------------------
+
+A smaller output capacitor was tried as a lossless gain step, since its reactance falls with
+frequency and would have raised the BLE rejection. With 1 pF in place of 8 pF the BLE gain
+rose by 0.7 dB and the output intercept fell from +7.3 to +5.4 dBm (two tones at -40 dBm,
+50 MHz apart, tt, extracted core and banks, schematic buffer, BLE load off). The follower's
+source load is then mostly capacitive, and its negative input resistance undamps the tank. The
+step is a res_high_po instead.

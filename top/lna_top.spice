@@ -26,7 +26,7 @@ xwells_in pwell_in deep_in s bank_in_wells
 xwells_load pwell_load deep_load vss bank_load_wells
 
 * output, bias and band control
-xbuffer d rfout ibuf vdd vss buffer
+xbuffer d rfout ibuf en vdd vss buffer
 xbias icore ibuf vdd vss bias
 xctrl band en vsd vdd vss band_ctrl
 cpad_out rfout vss 100f
