@@ -1,5 +1,4 @@
 Switched banks alone, one-port S11 in both modes
-.include ../top/wells.spice
 * The four ports share only the ideal supply and ground, so each S_ii is the one-port S11
 * of its own bank. Each is copied into a plot of its own as s_1_1 before it is written.
 
@@ -70,26 +69,22 @@ vble ble 0 {vdd}
 rband1 gnss band1 1k
 xctrl1 band1 en1 vsd1 vdd 0 band_ctrl
 xin_on top1 0 en1 vsd1 vdd 0 pwell1 deep1 bank_in
-xwells1 pwell1 deep1 0 bank_in_wells
 vport1 top1 0 dc 0 ac 1 portnum 1 z0 50
 
 rband2 ble band2 1k
 xctrl2 band2 en2 vsd2 vdd 0 band_ctrl
 xin_off top2 0 en2 vsd2 vdd 0 pwell2 deep2 bank_in
-xwells2 pwell2 deep2 0 bank_in_wells
 vport2 top2 0 dc 0 ac 1 portnum 2 z0 50
 
 * load bank, GNSS and BLE
 rband3 gnss band3 1k
 xctrl3 band3 en3 vsd3 vdd 0 band_ctrl
 xload_on top3 0 en3 vsd3 vdd 0 pwell3 deep3 bank_load
-xwells3 pwell3 deep3 0 bank_load_wells
 vport3 top3 0 dc 0 ac 1 portnum 3 z0 50
 
 rband4 ble band4 1k
 xctrl4 band4 en4 vsd4 vdd 0 band_ctrl
 xload_off top4 0 en4 vsd4 vdd 0 pwell4 deep4 bank_load
-xwells4 pwell4 deep4 0 bank_load_wells
 vport4 top4 0 dc 0 ac 1 portnum 4 z0 50
 
 .end

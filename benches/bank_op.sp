@@ -1,5 +1,4 @@
 Switched banks, bias of every stack node after a supply ramp from 0 V
-.include ../top/wells.spice
 
 .control
 set num_threads=1
@@ -114,7 +113,6 @@ xctrl1 band1 en1c vsd1c vdd 0 band_ctrl
 ven1 en1c en1 0
 vvsd1 vsd1c vsd1 0
 xin_on top1 0 en1 vsd1 vdd 0 pwell1 deep1 bank_in
-xwells1 pwell1 deep1 0 bank_in_wells
 rport1 top1 0 50
 
 rband2 vdd band2 1k
@@ -122,7 +120,6 @@ xctrl2 band2 en2c vsd2c vdd 0 band_ctrl
 ven2 en2c en2 0
 vvsd2 vsd2c vsd2 0
 xin_off top2 0 en2 vsd2 vdd 0 pwell2 deep2 bank_in
-xwells2 pwell2 deep2 0 bank_in_wells
 rport2 top2 0 50
 
 * load bank, GNSS and BLE
@@ -131,7 +128,6 @@ xctrl3 band3 en3c vsd3c vdd 0 band_ctrl
 ven3 en3c en3 0
 vvsd3 vsd3c vsd3 0
 xload_on top3 0 en3 vsd3 vdd 0 pwell3 deep3 bank_load
-xwells3 pwell3 deep3 0 bank_load_wells
 rport3 top3 0 50
 
 rband4 vdd band4 1k
@@ -139,7 +135,6 @@ xctrl4 band4 en4c vsd4c vdd 0 band_ctrl
 ven4 en4c en4 0
 vvsd4 vsd4c vsd4 0
 xload_off top4 0 en4 vsd4 vdd 0 pwell4 deep4 bank_load
-xwells4 pwell4 deep4 0 bank_load_wells
 rport4 top4 0 50
 
 .end

@@ -26,8 +26,13 @@ xmbuf ibuf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=6 ad=10.44 as=13.9
 * start-up
 * While vn is low, kick is high and xminject pulls current from vp into vn. Once the
 * multiplier conducts, xmsense holds kick at ground and the keeper draws under 1 uA.
-* regular pfet, long and narrow for the lowest keeper current
-xmkeep kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper, two regular pfets, narrow for a low current
+* The pair is stacked with the upper gate on vn, so that the middle node sits about a
+* threshold above ground and neither device carries the whole rail, which bounces under a
+* strong tone. At power-up vn is at ground and the pair conducts as one 4 um device. As vn
+* rises the upper device weakens, which slowed the start by up to 0.8 us with 10 um each.
+xmkeep keep vn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkeeplow kick vss keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * strong against the keeper once vn passes threshold
 xmsense kick vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * small, since a fraction of a uA is enough to leave the zero state

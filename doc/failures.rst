@@ -203,3 +203,60 @@ These came up while fitting the Verilog-A model (R18 to R24 in the design review
   sweep runs after them.
 - `sp lin 2` from 1.575 to 2.45 GHz gave only its first point, so the sweep record reads the
   centres from 5 MHz sweeps.
+
+Untied bank substrate
+---------------------
+
+Under 0 dBm the off input bank read a capacitance shift of 11.8 % at tt and 14.9 % at ff_cold
+extracted, against 0.4 % on the schematic (bankls). Neither bank had a substrate tap, so the
+extraction left the substrate capacitance of bank_in's deep n-well (69 fF), of its MIM plates
+(36 fF) and of its resistors on an untied net, which the simulation ties to the board ground
+behind Ls. On the schematic the same capacitance returns to s. The bench then read a shift
+that the bank does not make, because s moves against the board by half the bank swing in the
+-20 dBm reference copy and by much less in the compressed 0 dBm copy. Each bank now has a
+substrate tap ring around the whole cell on its vss port (s for bank_in), and no extracted
+netlist holds an untied substrate. The shift reads 0.92 % at tt (bankls, extracted core and
+banks).
+
+Well junctions counted twice
+----------------------------
+
+top/wells.spice added a p-well to deep n-well diode and a deep n-well to substrate diode for
+each bank, while the extraction already carries the same junctions as plain capacitors (53
+and 69 fF in bank_in). The diodes are gone, and both wells keep their DC path through their
+186 kohm resistors. The off capacitance fell from 149 to 135 fF (bank_in) and from 192 to
+175 fF (bank_load) at tt, and the worst ratios at ss_cold rose from 5.83 to 6.35 and from
+4.71 to 5.11 (bank, extracted banks).
+
+Shared band node in bankls
+--------------------------
+
+The two copies of the LNA in bankls took band from one node through one 1 kohm resistor, so
+the copy under 0 dBm reached the reference through it. Switching the large tone off moved the
+reference reading by 1.6 to 2.8 %. Each copy now has its own band node and
+resistor.
+
+Control and bias inputs under supply bounce
+-------------------------------------------
+
+With 1.5 nH on each supply pin and 0 dBm at either band centre (overload at ff_cold, powers cut
+to 0 dBm, extracted core and banks), the chip's vdd rose to 2.5 to 2.6 V against the board,
+and its two rails moved apart by up to 2.05 V (GNSS) and 1.97 V (BLE). The band pin stays at
+its board level through 1 kohm, so band_ctrl's input inverter read 2.50 V of gate-source in
+GNSS mode (pfet) and 2.34 V in BLE mode (nfet). The start-up keeper of the bias, one pfet from
+vdd to kick, read 2.17 and 2.10 V of drain-source.
+
+The band input now reaches the inverter through 20 kohm with 0.5 pF to vss, which brings its
+gate-source to 2.05 V (GNSS, the rails' own difference) and 1.89 V (BLE). The keeper is two
+stacked 0.42/2 um pfets, the upper gate on vn and the lower on vss, which read at most 0.86
+and 1.26 V of drain-source and 1.25 V of gate-source. Other stacks were tried first. With the
+upper gate on vss and the lower on vn, the lower device still read 1.90 V and the upper gate
+the whole rail. With the lower gate on vr, the lower device read 1.71 V. The chosen stack
+weakens as vn rises, and with 10 um devices the core current settled up to 0.76 us later
+after a 100 ns ramp (timing, ss_cold). With 2 um devices the bias reaches 90 % of its
+current 0.5 to 1.1 us later after a 10 us ramp (bias_op) and the core current settles
+within 0.15 us of before (timing), with the bias currents unchanged.
+
+Every band_ctrl device still reads 2.07 V (GNSS) and 2.14 to 2.15 V (BLE) at this level,
+because its inverters sit across rails that themselves move apart by more than 1.95 V. That
+comes from the core's current and is not bounded here.

@@ -331,6 +331,27 @@ riser $risevsdx [lindex $sourcefar 1] $railvsd
 via12 $risevsdx [lindex $sourcefar 1]
 hop [lindex $sourcefar 0] $risevsdx [lindex $sourcefar 1]
 
+# substrate tap ring around the whole cell, on vss
+# Without it the extraction leaves the substrate capacitance of the deep n-well, the MIMs
+# and the resistors on an untied net, which the level above ties to the board ground and
+# not to the bank's own ground.
+select top cell
+lassign [box values] cellx1 celly1 cellx2 celly2
+select clear
+set ringx1 [expr {$cellx1 - 1.0}]
+set ringy1 [expr {$celly1 - 1.0}]
+set ringx2 [expr {$cellx2 + 1.0}]
+set ringy2 [expr {$celly2 + 1.0}]
+foreach {x1 y1 x2 y2} [list $ringx1 $ringy1 $ringx2 $ringy1  $ringx1 $ringy2 $ringx2 $ringy2 \
+        $ringx1 $ringy1 $ringx1 $ringy2  $ringx2 $ringy1 $ringx2 $ringy2] {
+    foreach {layer half} {psd 0.205 li 0.165 psc 0.085 metal1 0.175 viali 0.085} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+lassign $vssend vssx vssy
+riser $vssx $ringy1 $vssy
+via12 $vssx $ringy1
+
 # ports in the schematic's order, then the inner nets that the benches probe
 proc pad {name layer x y {port 1}} {
     pin $name $layer [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] $port

@@ -21,10 +21,6 @@ xbank_in g s en vsd vdd s pwell_in deep_in bank_in
 xld vdd d coil l=7n
 xbank_load d vdd en vsd vdd vss pwell_load deep_load bank_load
 
-* well junctions of the banks
-xwells_in pwell_in deep_in s bank_in_wells
-xwells_load pwell_load deep_load vss bank_load_wells
-
 * output, bias and band control
 xbuffer d rfout ibuf vdd vss buffer
 xbias icore ibuf vdd vss bias
