@@ -7,5 +7,6 @@
 * second time. Both wells keep their DC path through their 186 kohm resistors in the bank.
 *
 * A --schematic run therefore holds no well junction. Its p-well and deep n-well nodes sit
-* on those resistors alone and float at RF, so it reads the off capacitance low (72 against
-* 135 fF extracted for bank_in at tt, 96 against 175 fF for bank_load).
+* on those resistors alone and float at RF. In the bank bench at tt the schematic off
+* capacitance reads 72 fF for bank_in (87 fF with the diodes, 135 fF extracted) and 96 fF
+* for bank_load (114 and 175 fF).
