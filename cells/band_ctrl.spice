@@ -10,9 +10,12 @@
 xrband band band_local vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xcband band_local vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* en inverts band, small since en only drives gate resistors (pfet 2x for even edges)
-xpen en band_local vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnen en band_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* en inverts band (pfet 2x for even edges)
+* en only drives gate resistors, but under a strong tone it is pulled off its rail. At 2 and
+* 1 um the inverters of this cell read up to 0.18 V more than the rails' own difference at
+* 0 dBm in BLE mode, and 0.07 V more at 8 and 4 um.
+xpen en band_local vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnen en band_local vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * enb follows band and feeds the divider
 * The pfet is 16 um so that it drops only about 10 mV at 48 uA at ss_hot and vsd stays at

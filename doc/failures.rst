@@ -215,8 +215,8 @@ behind Ls. On the schematic the same capacitance returns to s. The bench then re
 that the bank does not make, because s moves against the board by half the bank swing in the
 -20 dBm reference copy and by much less in the compressed 0 dBm copy. Each bank now has a
 substrate tap ring around the whole cell on its vss port (s for bank_in), and no extracted
-netlist holds an untied substrate. The shift reads 0.92 % at tt (bankls, extracted core and
-banks).
+netlist holds an untied substrate. The shift reads 0.5 to 1.4 % over the four corners (bankls,
+extracted core and banks).
 
 Well junctions counted twice
 ----------------------------
@@ -257,6 +257,8 @@ after a 100 ns ramp (timing, ss_cold). With 2 um devices the bias reaches 90 % o
 current 0.5 to 1.1 us later after a 10 us ramp (bias_op) and the core current settles
 within 0.15 us of before (timing), with the bias currents unchanged.
 
-Every band_ctrl device still reads 2.07 V (GNSS) and 2.14 to 2.15 V (BLE) at this level,
-because its inverters sit across rails that themselves move apart by more than 1.95 V. That
+The inverters of band_ctrl went on reading 2.07 V (GNSS) and 2.14 to 2.15 V (BLE), because en
+was pulled off its rail. With the en inverter at 8 and 4 um instead of 2 and 1 um, every
+band_ctrl device reads at most 2.08 V (GNSS) and 2.04 V (BLE). That is still over 1.95 V,
+because the inverters sit across rails that themselves move apart by more than 1.95 V. That
 comes from the core's current and is not bounded here.
