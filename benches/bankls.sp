@@ -23,7 +23,7 @@ rsource_small tone_small in_small 50
 
 .control
 set num_threads=1
-save v(xlarge.g) v(xlarge.s) v(xlarge.d) v(xlarge.icore) v(xlarge.xcore.dm)
+save v(xlarge.g) v(xlarge.s)
 + v(xlarge.xbank_in.drain) v(xlarge.xbank_in.middle) v(xlarge.xbank_in.source)
 + v(xlarge.xbank_in.gate_upper) v(xlarge.xbank_in.gate_lower)
 + v(xlarge.xbank_load.drain) v(xlarge.xbank_load.middle) v(xlarge.xbank_load.source)
@@ -86,12 +86,6 @@ let load_upper_ds = v(xlarge.xbank_load.drain) - v(xlarge.xbank_load.middle)
 let load_lower_gs = v(xlarge.xbank_load.gate_lower) - v(xlarge.xbank_load.source)
 let load_lower_gd = v(xlarge.xbank_load.gate_lower) - v(xlarge.xbank_load.middle)
 let load_lower_ds = v(xlarge.xbank_load.middle) - v(xlarge.xbank_load.source)
-let m1_gs = v(xlarge.g) - v(xlarge.s)
-let m1_gd = v(xlarge.g) - v(xlarge.xcore.dm)
-let m1_ds = v(xlarge.xcore.dm) - v(xlarge.s)
-let m2_gs = v(xlarge.icore) - v(xlarge.xcore.dm)
-let m2_gd = v(xlarge.icore) - v(xlarge.d)
-let m2_ds = v(xlarge.d) - v(xlarge.xcore.dm)
 let in_upper_gs_abs = abs(in_upper_gs)
 let in_upper_gd_abs = abs(in_upper_gd)
 let in_upper_ds_abs = abs(in_upper_ds)
@@ -104,12 +98,6 @@ let load_upper_ds_abs = abs(load_upper_ds)
 let load_lower_gs_abs = abs(load_lower_gs)
 let load_lower_gd_abs = abs(load_lower_gd)
 let load_lower_ds_abs = abs(load_lower_ds)
-let m1_gs_abs = abs(m1_gs)
-let m1_gd_abs = abs(m1_gd)
-let m1_ds_abs = abs(m1_ds)
-let m2_gs_abs = abs(m2_gs)
-let m2_gd_abs = abs(m2_gd)
-let m2_ds_abs = abs(m2_ds)
 meas tran in_upper_gs_v max in_upper_gs_abs from=0 to=$&finish
 meas tran in_upper_gd_v max in_upper_gd_abs from=0 to=$&finish
 meas tran in_upper_ds_v max in_upper_ds_abs from=0 to=$&finish
@@ -122,14 +110,9 @@ meas tran load_upper_ds_v max load_upper_ds_abs from=0 to=$&finish
 meas tran load_lower_gs_v max load_lower_gs_abs from=0 to=$&finish
 meas tran load_lower_gd_v max load_lower_gd_abs from=0 to=$&finish
 meas tran load_lower_ds_v max load_lower_ds_abs from=0 to=$&finish
-meas tran m1_gs_v max m1_gs_abs from=0 to=$&finish
-meas tran m1_gd_v max m1_gd_abs from=0 to=$&finish
-meas tran m1_ds_v max m1_ds_abs from=0 to=$&finish
-meas tran m2_gs_v max m2_gs_abs from=0 to=$&finish
-meas tran m2_gd_v max m2_gd_abs from=0 to=$&finish
-meas tran m2_ds_v max m2_ds_abs from=0 to=$&finish
 
-* worst of the banks and of the core, each against the 1.95 V to which the 1.8 V models hold
+* worst of the bank devices, against the 1.95 V to which the 1.8 V models hold (the stress
+* bench covers every device)
 let bank_stress = vector(12)
 let bank_stress[0] = in_upper_gs_v
 let bank_stress[1] = in_upper_gd_v
@@ -143,15 +126,7 @@ let bank_stress[8] = load_upper_ds_v
 let bank_stress[9] = load_lower_gs_v
 let bank_stress[10] = load_lower_gd_v
 let bank_stress[11] = load_lower_ds_v
-let core_stress = vector(6)
-let core_stress[0] = m1_gs_v
-let core_stress[1] = m1_gd_v
-let core_stress[2] = m1_ds_v
-let core_stress[3] = m2_gs_v
-let core_stress[4] = m2_gd_v
-let core_stress[5] = m2_ds_v
 let bank_stress_max_v = vecmax(bank_stress)
-let core_stress_max_v = vecmax(core_stress)
-print bank_stress_max_v core_stress_max_v
+print bank_stress_max_v
 .endc
 .end

@@ -11,7 +11,7 @@ xcore in g s d icore vdd lna_core
 vsense_drain vdd d 0
 xls s 0 coil l=0.75n
 rsource in 0 50
-xbuffer d out ibuf vdd 0 buffer
+xbuffer d out ibuf vdd vdd 0 buffer
 rload out 0 50
 
 .control

@@ -34,11 +34,10 @@ lfeed_ble vdd d_ble 1m
 cblock_ble d_ble port_ble 100p
 vport3 port_ble 0 dc 0 ac 1 portnum 3 z0 50
 
-* load bank off (BLE mode), driven by band_ctrl with its wells in place
+* load bank off (BLE mode), driven by band_ctrl
 xctrl band en vsd vdd 0 band_ctrl
 vband band 0 {vdd}
 xbank d_bank vdd en vsd vdd 0 pwell deep bank_load
-xwells pwell deep 0 bank_load_wells
 lfeed_bank vdd d_bank 1m
 cblock_bank d_bank port_bank 100p
 vport4 port_bank 0 dc 0 ac 1 portnum 4 z0 50

@@ -27,10 +27,11 @@ set periods [dict create gnss 8 ble 12]
 set stop 11.1e-9
 set step 10e-12
 
-# Available powers of the single-tone sweep for a3, and of the comparison tone
-# The sweep stays under about 0.5 dB of compression in BLE mode, where the gain is highest:
-# at -30 dBm the BLE gain was 3 dB down and the gate past the peak of the fitted cubic.
-set sweep_dbm {-48 -45 -42 -39}
+# Available powers of the single-tone sweep for a3 in each band, and of the comparison tone
+# Each sweep compresses its band by about 0.05 to 0.3 dB. Below that the compression is lost
+# in the simulator's error, and at -48 to -39 dBm the fitted BLE intercept read 1.8 dB above
+# two tones through the transistors.
+set sweep_dbm [dict create gnss {-39 -36 -33 -30} ble {-36 -33 -30 -27}]
 set compare_dbm -40
 
 # Run one deck in the run folder, and fail on any error that ngspice reports
@@ -143,14 +144,18 @@ proc fourier_lines {vector frequency from to name} {
 }
 
 # Transient at each available power, printing the fundamental at each load as
-# amplitude_BAND_INDEX in volts. The source EMF is twice the incident wave.
-proc tone_control {powers} {
+# amplitude_BAND_INDEX in volts. The source EMF is twice the incident wave. BLE takes the
+# GNSS powers unless it is given its own list of as many.
+proc tone_control {powers {ble_powers {}}} {
     global centre periods settle stop step
+    if {[llength $ble_powers] == 0} {
+        set ble_powers $powers
+    }
     set lines [list .control "set num_threads=1" "save v(out_gnss) v(out_ble)"]
     set index 0
-    foreach dbm $powers {
-        set emf [expr {2.0 * [model::amplitude $dbm]}]
-        foreach band {gnss ble} {
+    foreach dbm $powers ble_dbm $ble_powers {
+        foreach band {gnss ble} power [list $dbm $ble_dbm] {
+            set emf [expr {2.0 * [model::amplitude $power]}]
             lappend lines [format "alter @vtone_%s\[sin\] = \[ 0 %.9g %.9g 0 \]" \
                 $band $emf [dict get $centre $band]]
         }
@@ -167,13 +172,16 @@ proc tone_control {powers} {
 }
 
 # Fundamental gain, linear, of each band and power from a tone run
-proc tone_gains {output powers} {
+proc tone_gains {output powers {ble_powers {}}} {
+    if {[llength $ble_powers] == 0} {
+        set ble_powers $powers
+    }
     set gains [dict create gnss {} ble {}]
     set index 0
-    foreach dbm $powers {
-        foreach band {gnss ble} {
+    foreach dbm $powers ble_dbm $ble_powers {
+        foreach band {gnss ble} power [list $dbm $ble_dbm] {
             set amplitude [printed $output amplitude_${band}_$index]
-            dict lappend gains $band [expr {$amplitude / [model::amplitude $dbm]}]
+            dict lappend gains $band [expr {$amplitude / [model::amplitude $power]}]
         }
         incr index
     }
@@ -264,12 +272,13 @@ print nf_ble_db
 
     # single-tone power sweep for the third-order coefficient
     set text [transistor_head "Single-tone power sweep of the LNA for the model"]
-    append text [transistor_copies] \n [tone_sources] \n [tone_control $sweep_dbm]
-    set sweep [tone_gains [simulate blocks_sweep $text] $sweep_dbm]
+    set powers [list [dict get $sweep_dbm gnss] [dict get $sweep_dbm ble]]
+    append text [transistor_copies] \n [tone_sources] \n [tone_control {*}$powers]
+    set sweep [tone_gains [simulate blocks_sweep $text] {*}$powers]
 
-    set amplitudes {}
-    foreach power $sweep_dbm {
-        lappend amplitudes [model::amplitude $power]
+    set amplitudes [dict create]
+    dict for {band list} $sweep_dbm {
+        dict set amplitudes $band [lmap power $list {model::amplitude $power}]
     }
     set parameters [dict create]
     foreach {band s11 s21} {gnss s_1_1 s_2_1 ble s_3_3 s_4_3} {
@@ -288,7 +297,7 @@ print nf_ble_db
         dict set parameters lin_$band [dict get $rlc l]
         dict set parameters cin_$band [dict get $rlc c]
         dict set parameters nf_${band}_db [printed $noise nf_${band}_db]
-        dict set parameters a3_$band [model::cubic $amplitudes [dict get $sweep $band] $transfer]
+        dict set parameters a3_$band [model::cubic [dict get $amplitudes $band] [dict get $sweep $band] $transfer]
     }
     return $parameters
 }

@@ -19,17 +19,18 @@ rsource tone in 50
 
 .control
 set num_threads=1
-save v(vdd_chip) v(vss_chip) v(band) v(out)
+save v(vdd_chip) v(vss_chip) v(pin) v(out)
 + v(xlna.g) v(xlna.s) v(xlna.d) v(xlna.icore) v(xlna.ibuf) v(xlna.en)
 + v(xlna.pwell_in) v(xlna.pwell_load)
-+ v(xlna.xcore.dm) v(xlna.xcore.x) v(xlna.xcore.r)
++ v(xlna.xcore.dm) v(xlna.xcore.stack) v(xlna.xcore.gate3) v(xlna.xcore.x) v(xlna.xcore.r)
 + v(xlna.xbank_in.drain) v(xlna.xbank_in.middle) v(xlna.xbank_in.source)
 + v(xlna.xbank_in.gate_upper) v(xlna.xbank_in.gate_lower)
 + v(xlna.xbank_load.drain) v(xlna.xbank_load.middle) v(xlna.xbank_load.source)
 + v(xlna.xbank_load.gate_upper) v(xlna.xbank_load.gate_lower)
-+ v(xlna.xbuffer.gate) v(xlna.xbuffer.src) v(xlna.xbuffer.gsink)
++ v(xlna.xbuffer.gate) v(xlna.xbuffer.fdrain) v(xlna.xbuffer.src) v(xlna.xbuffer.gsink)
++ v(xlna.xbuffer.outi) v(xlna.xbuffer.lsw) v(xlna.xbuffer.gate_switch) v(xlna.xbuffer.gate_load)
 + v(xlna.xbias.vn) v(xlna.xbias.vp) v(xlna.xbias.vr) v(xlna.xbias.kick)
-+ v(xlna.xctrl.enb)
++ v(xlna.xbias.keep) v(xlna.xctrl.enb) v(xlna.xctrl.band_local) v(xlna.xctrl.rail)
 let supply = @vdd[dc]
 let power = @vpower[dc]
 let cross = @vcross[dc]
@@ -91,7 +92,6 @@ foreach frequency 1.575e9 2.45e9
       * nets by their schematic names
       let chip_vdd = v(vdd_chip)
       let chip_vss = v(vss_chip)
-      let band_pin = v(band)
       let g = v(xlna.g)
       let s = v(xlna.s)
       let d = v(xlna.d)
@@ -99,6 +99,8 @@ foreach frequency 1.575e9 2.45e9
       let ibuf = v(xlna.ibuf)
       let en = v(xlna.en)
       let dm = v(xlna.xcore.dm)
+      let stack = v(xlna.xcore.stack)
+      let gate3 = v(xlna.xcore.gate3)
       let x = v(xlna.xcore.x)
       let r = v(xlna.xcore.r)
       let in_drain = v(xlna.xbank_in.drain)
@@ -114,6 +116,12 @@ foreach frequency 1.575e9 2.45e9
       let load_gate_lower = v(xlna.xbank_load.gate_lower)
       let load_pwell = v(xlna.pwell_load)
       let buffer_gate = v(xlna.xbuffer.gate)
+      let buffer_fdrain = v(xlna.xbuffer.fdrain)
+      let buffer_outi = v(xlna.xbuffer.outi)
+      let buffer_lsw = v(xlna.xbuffer.lsw)
+      let buffer_gate_switch = v(xlna.xbuffer.gate_switch)
+      let buffer_gate_load = v(xlna.xbuffer.gate_load)
+      let port = v(pin)
       let buffer_src = v(xlna.xbuffer.src)
       let buffer_gsink = v(xlna.xbuffer.gsink)
       let vn = v(xlna.xbias.vn)
@@ -121,52 +129,63 @@ foreach frequency 1.575e9 2.45e9
       let vr = v(xlna.xbias.vr)
       let kick = v(xlna.xbias.kick)
       let enb = v(xlna.xctrl.enb)
+      let band_local = v(xlna.xctrl.band_local)
+      let rail = v(xlna.xctrl.rail)
+      let keep = v(xlna.xbias.keep)
 
       * every MOSFET as drain, gate and source
       let core_m1 = pair(dm, g, s)
-      let core_m2 = pair(d, icore, dm)
+      let core_m2 = pair(stack, icore, dm)
+      let core_m3 = pair(d, gate3, stack)
+      let core_limiter = pair(d, d, chip_vdd)
       let core_mref = pair(x, r, s)
       let core_mrefdummy = pair(x, s, s)
       let core_mcas = pair(r, icore, x)
+      let core_mcasdummy = pair(r, x, x)
       let bank_in_mupper = pair(in_drain, in_gate_upper, in_middle)
       let bank_in_mlower = pair(in_middle, in_gate_lower, in_source)
       let bank_load_mupper = pair(load_drain, load_gate_upper, load_middle)
       let bank_load_mlower = pair(load_middle, load_gate_lower, load_source)
-      let buffer_mf = pair(chip_vdd, buffer_gate, buffer_src)
+      let buffer_mf = pair(buffer_fdrain, buffer_gate, buffer_src)
       let buffer_mdiode = pair(ibuf, ibuf, chip_vss)
       let buffer_msink = pair(buffer_src, buffer_gsink, chip_vss)
+      let buffer_mswitch = pair(buffer_outi, buffer_gate_switch, port)
+      let buffer_pload = pair(d, buffer_gate_load, buffer_lsw)
       let bias_mp1 = pair(vn, vp, chip_vdd)
       let bias_mp2 = pair(vp, vp, chip_vdd)
       let bias_mn1 = pair(vn, vn, chip_vss)
       let bias_mn2 = pair(vp, vn, vr)
       let bias_mcore = pair(icore, vp, chip_vdd)
       let bias_mbuf = pair(ibuf, vp, chip_vdd)
-      let bias_mkeep = pair(kick, chip_vss, chip_vdd)
+      let bias_mkeep = pair(keep, vn, chip_vdd)
+      let bias_mkeeplow = pair(kick, chip_vss, keep)
       let bias_msense = pair(kick, vn, chip_vss)
       let bias_minject = pair(vp, kick, vn)
-      let ctrl_pen = pair(en, band_pin, chip_vdd)
-      let ctrl_nen = pair(en, band_pin, chip_vss)
-      let ctrl_penb = pair(enb, en, chip_vdd)
+      let ctrl_pen = pair(en, band_local, rail)
+      let ctrl_nen = pair(en, band_local, chip_vss)
+      let ctrl_penb = pair(enb, en, rail)
       let ctrl_nenb = pair(enb, en, chip_vss)
 
       * nfets whose body is not their source
-      let core_m2_body = reverse_n(d, dm, s)
+      let core_m2_body = reverse_n(stack, dm, s)
       let core_mcas_body = reverse_n(r, x, s)
       let bank_in_mupper_body = reverse_n(in_drain, in_middle, in_pwell)
       let bank_in_mlower_body = reverse_n(in_middle, in_source, in_pwell)
       let bank_load_mupper_body = reverse_n(load_drain, load_middle, load_pwell)
       let bank_load_mlower_body = reverse_n(load_middle, load_source, load_pwell)
-      let buffer_mf_body = reverse_n(chip_vdd, buffer_src, chip_vss)
+      let buffer_mf_body = reverse_n(buffer_fdrain, buffer_src, chip_vss)
+      let buffer_mswitch_body = reverse_n(buffer_outi, port, chip_vss)
       let bias_mn2_body = reverse_n(vp, vr, chip_vss)
       let bias_minject_body = reverse_n(vp, vn, chip_vss)
-      let core_m2_drain_body = drain_body(d, dm, s)
+      let core_m2_drain_body = drain_body(stack, dm, s)
+      let limiter_forward = vecmax(chip_vdd - d)
 
       let highest = 0
       set leader = none
-      foreach device core_m1 core_m2 core_mref core_mrefdummy core_mcas
+      foreach device core_m1 core_m2 core_m3 core_limiter core_mref core_mrefdummy core_mcas core_mcasdummy
       + bank_in_mupper bank_in_mlower bank_load_mupper bank_load_mlower
-      + buffer_mf buffer_mdiode buffer_msink
-      + bias_mp1 bias_mp2 bias_mn1 bias_mn2 bias_mcore bias_mbuf bias_mkeep bias_msense bias_minject
+      + buffer_mf buffer_mdiode buffer_msink buffer_mswitch buffer_pload
+      + bias_mp1 bias_mp2 bias_mn1 bias_mn2 bias_mcore bias_mbuf bias_mkeep bias_mkeeplow bias_msense bias_minject
       + ctrl_pen ctrl_nen ctrl_penb ctrl_nenb
         let stress = $device
         echo "{$device}_{$run}_{$tag}_v = $&stress"
@@ -185,11 +204,12 @@ foreach frequency 1.575e9 2.45e9
       let body = 0
       foreach device core_m2_body core_mcas_body
       + bank_in_mupper_body bank_in_mlower_body bank_load_mupper_body bank_load_mlower_body
-      + buffer_mf_body bias_mn2_body bias_minject_body
+      + buffer_mf_body buffer_mswitch_body bias_mn2_body bias_minject_body
         let body = max(body, $device)
       end
       echo "body_{$run}_{$tag}_v = $&body"
       echo "drain_body_m2_{$run}_{$tag}_v = $&core_m2_drain_body"
+      echo "limiter_forward_{$run}_{$tag}_v = $&limiter_forward"
       let body_overall = max(body_overall, body)
 
       * gain over the last ten periods, for the record

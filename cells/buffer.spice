@@ -32,17 +32,29 @@ xcsink fdrain gsink sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcout src outi sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * BLE gain step
-* en is low in BLE mode. The switch then opens and leaves 130 ohm in series with the port,
+* en is low in BLE mode. The switch then opens and leaves 180 ohm in series with the port,
 * and the pfet loads d with about 1.1 kohm. Together they take about 11 dB off the BLE gain,
 * so the follower's output intercept (about +7 dBm) sets an input intercept of -8 to -10 dBm.
 * Most of the step is at the output, because loading d alone lowers the BLE rejection dB for
 * dB.
-xrseries outi out vss sky130_fd_pr__res_high_po w=5.73 l=1
+xrseries outi out vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 * 100 um is 6 ohm in GNSS mode, fully on because the port sits at 0 V
-xmswitch outi en out vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* 300 ohm on and 830 ohm of res_high_po. d sits within 30 mV of VDD, so the load draws
+* Its gate is bootstrapped to the port through 93 kohm and 1.8 pF, because with the gate on
+* en the port's swing under 0 dBm put 2.21 V from gate to source and pumped en itself.
+xrswitch en gate_switch vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcswitch gate_switch out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xmswitch outi gate_switch out vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 280 ohm on and 830 ohm of res_high_po. d sits within 30 mV of VDD, so the load draws
 * only 20 to 30 uA.
-xpload in en lsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The gate is bootstrapped to d through 1 pF, bottom plate on the gate, and sits at 0.35 V in
+* BLE mode from a 37 and 163 kohm divider between en and vdd. With the gate on en, d swinging
+* 1.1 V over VDD under 0 dBm put 2.77 V from drain to gate, and bootstrapped from 0 V the
+* gate still took 2.17 V against the other end of the channel.
+xrpload en gate_load vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrpup vdd gate_load vss sky130_fd_pr__res_high_po w=0.35 l=176
+xcpload in gate_load sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 14 um because the gate is driven 0.35 V short of the rail
+xpload in gate_load lsw vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xrload lsw vdd vss sky130_fd_pr__res_high_po w=2.85 l=6
 
 .ends buffer

@@ -58,6 +58,6 @@ xcvcas icore s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sets the BLE resonance of Ld with the off load bank, sized on the extracted netlists
 * because the drawn cascode and bank add their own capacitance on d
 * It returns to vdd beside Ld, because on s its current would move the source of M1.
-xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 .ends lna_core

@@ -4,7 +4,7 @@
 # capacitor sides in um, re-tuned after extraction
 # Cex is left out while its side is 0, because the drawn gate already brings more than it.
 set cex_side 0
-set ctank_side 5.0
+set ctank_side 7.1
 set cdc_side 20.5
 set cdc_columns 4
 set cdc_rows 1

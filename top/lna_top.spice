@@ -1,7 +1,6 @@
 * Dual-band LNA, the blocks with coils, decoupling and estimated pad and wire loads
 
 .include coil.spice
-.include wells.spice
 
 .subckt lna_top rfin rfout band vdd vss vss_rf
 
