@@ -89,8 +89,10 @@ proc stress_section {out limit} {
     set lines [list "stress at every corner" "----------------------" ""]
     set runs [stress_runs $out]
     set failed 0
-    if {[status $out stress] ne "0" || [dict size $runs] == 0} {
-        lappend lines "Failed: the sweep exited non-zero or left no run (see $out/stress.log)." ""
+    # The sweep exits non-zero whenever a run passes the limit, so only a run that printed no
+    # figure counts as failed.
+    if {[dict size $runs] == 0} {
+        lappend lines "Failed: the sweep left no run (see $out/stress.log)." ""
         set failed 1
     }
 

@@ -5,7 +5,7 @@ source [file join [pwd] benches model.tcl]
 
 set corners {tt ss_hot ss_cold ff_cold}
 set single_dbm {}
-for {set dbm -50} {$dbm <= -14} {incr dbm} {
+for {set dbm -50} {$dbm <= -6} {incr dbm} {
     lappend single_dbm $dbm
 }
 set two_tone_dbm {}
@@ -198,7 +198,7 @@ proc record {path title command runs note columns results} {
 }
 
 proc main_records {argv} {
-    global corners root
+    global corners root sweep_dbm
     if {[llength $argv] != 4 || [lindex $argv 0] ni {iip3 sweep}} {
         error "usage: tclsh benches/model_records.tcl iip3|sweep MODEL_RUNS OUT RECORD"
     }
@@ -226,8 +226,9 @@ proc main_records {argv} {
             "IIP3 is read at the lowest two-tone point, -50 dBm a tone, and the slope of the" \
             "third-order products over the lowest 10 dB stands beside it. IP1dB is the available" \
             "input power at which a single tone's gain is 1 dB under that at -50 dBm. The model's a3" \
-            "comes from a single-tone sweep of the transistors from -48 to -39 dBm, and" \
-            "benches/two_tone.sp measures IIP3 on the transistors at tt as a check."]
+            "comes from single-tone sweeps of the transistors at [join [dict get $sweep_dbm gnss] ", "] dBm" \
+            "(GNSS) and [join [dict get $sweep_dbm ble] ", "] dBm (BLE), and benches/two_tone.sp measures" \
+            "IIP3 on the transistors at tt as a check."]
     } else {
         set columns [dict create s21_gnss "S21 GNSS dB" s11_gnss "S11 GNSS dB" nf_gnss "NF GNSS dB" \
             rej_gnss "Rej GNSS dB" s21_ble "S21 BLE dB" s11_ble "S11 BLE dB" nf_ble "NF BLE dB" \

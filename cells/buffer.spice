@@ -33,8 +33,8 @@ xcout src outi sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * BLE gain step
 * en is low in BLE mode. The switch then opens and leaves 180 ohm in series with the port,
-* and the pfet loads d with about 1.1 kohm. Together they take about 11 dB off the BLE gain,
-* so the follower's output intercept (about +7 dBm) sets an input intercept of -8 to -10 dBm.
+* and the pfet loads d with about 1.1 kohm. Together they take about 13 dB off the BLE gain,
+* so the follower's output intercept (about +7 dBm) keeps the input intercept above -12 dBm.
 * Most of the step is at the output, because loading d alone lowers the BLE rejection dB for
 * dB.
 xrseries outi out vss sky130_fd_pr__res_high_po w=5.73 l=1.9

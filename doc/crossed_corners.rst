@@ -7,7 +7,9 @@ The specification's supply range of 1.71 to 1.89 V and temperature range of -20 
 allow other pairings, and in this PDK res and cap move together, either both low or both high.
 We ran the shortest testbench of each block once at eight such crossings, outside CI, to see
 whether any block stops working or misses a row away from the locked corners. The locked
-corners are unchanged, and these runs gate nothing.
+corners are unchanged, and these runs gate nothing. The runs below predate the second cascode
+and d limiter, the new output stage with its BLE gain step, the banks' substrate taps and
+band_ctrl's own rail, and they have not been run again since.
 
 What was run
 ------------

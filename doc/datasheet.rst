@@ -3,11 +3,13 @@ Dual-band LNA for SKY130
 
 This IP is a low-noise amplifier for a wearable radio that receives GNSS L1 at 1.575 GHz
 and BLE at 2.400 to 2.480 GHz through one input. A static BAND pin retunes it: low for GNSS,
-high for BLE. The core is an inductively degenerated cascode in nfet_01v8. Two bootstrapped
-switched MIM banks retune it, one on the input match and one on the load tank, and a source
-follower drives a 50 ohm output. A beta-multiplier bias with its own start-up circuit sets
-every current. The IP is built at transistor level on the SKY130 PDK. lna_core, bank_in and
-bank_load are drawn, and the bias, the buffer and band_ctrl are schematic.
+high for BLE. The core is an inductively degenerated cascode in nfet_01v8 with a second
+cascode and a limiter on its drain, so that it takes 0 dBm at its input. Two bootstrapped
+switched MIM banks retune it, one on the input match and one on the load tank. A follower
+whose sink is driven in antiphase from its own drain feeds a 50 ohm output, and in BLE mode a
+gain step brings the gain near 15 dB. A beta-multiplier bias with its own start-up circuit
+sets every current. The IP is built at transistor level on the SKY130 PDK. lna_core, bank_in
+and bank_load are drawn, and the bias, the buffer and band_ctrl are schematic.
 
 Unless a figure says otherwise, it comes from the extracted layouts of lna_core, bank_in and
 bank_load with the other blocks as schematics, with the coils and package below.
@@ -17,23 +19,33 @@ Block diagram
 
 ::
 
-                                        VDD --+----------+            VDD
-                                              |          |             |
-                                           coil Ld   bank_load     buffer (source
-                                              |     (d to vdd)      follower)
- RFIN -- coil Lg -- in - Cdc - g -- M1 -- M2 -- d -------+-------> in   out -- Cout --> RFOUT
-                               |    |                                ^ ibuf
-                          bank_in   s (input-side ground)            |
-                          (g to s)  |                           bias (beta multiplier, start-up)
-                                 coil Ls (bond wire of vss_rf)  icore --> reference in lna_core
+                                          VDD --+-----------+----------+          VDD
+                                                |           |          |           |
+                                             coil Ld    bank_load   limiter     buffer: follower,
+                                                |      (d to vdd)  (d to vdd)   antiphase sink,
+ RFIN -- coil Lg -- in - Cdc - g -- M1 -- M2 -- M3 -- d ----+----------+-----> in   BLE gain step
+                               |    |                                            out --> RFOUT
+                          bank_in   s (input-side ground)                         ^ ibuf
+                          (g to s)  |                                 bias (beta multiplier, start-up)
+                                 coil Ls (bond wire of vss_rf)        icore --> reference in lna_core
  VSS_RF --------------------------- +
- BAND -- band_ctrl -- en, vsd --> gates and stack nodes of bank_in and bank_load
+ BAND -- band_ctrl (own rail) -- en, vsd --> banks and the buffer's BLE gain step
 
 Each bank is a MIM capacitor, two stacked nfet_01v8 switches in a deep n-well and a second
 MIM, so every stack node is free of DC. An on bank has its gates at VDD and its stack at 0 V.
 An off bank has its gates at 0 V and its stack at VDD/2, which lowers the junction
 capacitance and keeps the switches off under a large swing. A MIM from drain to upper gate
 bootstraps the drain swing onto the gate.
+
+Under a strong tone the tank would swing d by volts around VDD. M3, whose gate follows vdd
+through 200 ohm, shares the swing with M2, and a 100 um diode-connected nfet from d to vdd
+holds d within about 1.1 V above vdd. The output follower's drain resistor drives the sink's
+gate in antiphase, so the sink pulls harder as the follower lets go, and the stage's output
+intercept is near +7 dBm at 1.5 mA. In BLE mode a switch opens to leave 180 ohm in series with
+the port and a pfet loads d with about 1.1 kohm, which together take about 13 dB off the BLE
+gain, so that the input intercept stays above -12 dBm. Both switches have bootstrapped gates.
+band_ctrl runs from a rail of its own, held to vss above 250 MHz, so that its inverters do not
+see the bounce of vdd against vss.
 
 Ports
 -----
@@ -52,12 +64,13 @@ Ports
      - The antenna side (filter or switch) through Lg. No DC may be applied.
    * - rfout
      - output
-     - RF, 50 ohm, AC coupled by 8 pF on chip
+     - RF, 50 ohm, AC coupled by 8 pF on chip, with 180 ohm in series in BLE mode
      - The next stage, a 50 ohm load.
    * - band
      - input
      - static CMOS level, 0 V for GNSS and VDD for BLE
-     - A logic output. Every figure here drives it through 1 kohm.
+     - A logic output. Every figure here drives it through 1 kohm. It is filtered on chip by
+       20 kohm and 0.5 pF to vss.
    * - vdd
      - supply
      - 1.71 to 1.89 V
@@ -117,27 +130,31 @@ Absolute maximum ratings
    * - Voltage across any terminal pair of any device
      - 1.95 V
      - 
-   * - Available input power at 1.575 GHz, GNSS mode
-     - -22 dBm
-     - M2 drain to source reaches 1.95 V near -22.0 dBm at ff_cold
-   * - Available input power at 2.45 GHz, BLE mode
-     - -26 dBm
-     - M2 drain to source reaches 1.95 V near -25.4 dBm at ff_cold
+   * - Available input power at either centre in its own mode
+     - 0 dBm
+     - every pair holds 1.95 V at every corner; M1's gate passes it at +5 dBm
+   * - Available input power at 1.575 GHz in BLE mode
+     - -5 dBm
+     - M3 reaches 1.952 V at 0 dBm at ss_cold
+   * - Available input power at 2.45 GHz in GNSS mode
+     - +5 dBm
+     - every pair holds 1.95 V at every corner up to +5 dBm
 
-The input ratings come from ``make large`` (overload at ff_cold, extracted), which sweeps a
-tone at the band centre and reads the peak voltage across every terminal pair of every
-MOSFET in the six blocks. The record of the large-signal runs gives the voltages by input
-power. M2, the cascode, is the first to pass 1.95 V in both bands,
-because the tank node sits at VDD and carries the whole tank swing after the follower has
-clipped. The band_ctrl inverter and the bias keeper follow a few dB higher, through the
-supply bounce on their gates. These ratings sit under the 0 dBm that the specification's
-stretch row assumes for the off-state bank, and they are listed as open items.
+The input ratings come from ``make large`` (stress, extracted core and banks, 1.5 nH on each
+pin), which drives a tone at each band centre in each band mode from -40 to +10 dBm at every
+corner and reads the peak voltage across every terminal pair of every MOSFET in the six
+blocks. The record of the large-signal runs gives the worst pair by input power. A rating is
+the highest swept power at which every pair holds 1.95 V at that power and every lower one,
+at every corner. With 0 dBm at a centre in its own mode the worst pair reads 1.93 V (the
+output's gain-step switch, ff_cold), and band_ctrl's devices 1.91 V. The same figure at
+ff_cold for 0 dBm in each band's own mode is the project's stress row in CI.
 
-The ratings hold gate to source, gate to drain and drain to source within 1.95 V, with the
-source to body junction reverse biased. M2's drain to body junction already sits at 1.87 V
-with no signal, because its body is at vss_rf and its drain at VDD, and it passes 1.95 V
-from -40 dBm (GNSS) and -42.8 dBm (BLE). We do not take that junction as the device limit,
-and the record of the large-signal runs gives it beside the other figures.
+The ratings hold gate to source, gate to drain and drain to source within 1.95 V. The source
+to body junction of every device whose body is not its source stays reverse biased within
+1.61 V at 0 dBm. M2's drain to body junction reaches 1.93 V at 0 dBm (a 1.575 GHz tone in BLE
+mode), and the limiter's drain junction to its p-well on vdd is forward biased by up to
+1.03 V on the downswing of d, where it conducts as a diode. The stress runs print these
+figures beside the pairs (body, drain_body_m2 and limiter_forward in their logs).
 
 Operating conditions
 --------------------
@@ -187,137 +204,138 @@ package, unless it says model.
      - Unit
      - Source
    * - S21 at 1.575 GHz, GNSS mode
-     - 17.75
-     - 21.65
-     - 23.42
+     - 19.46
+     - 23.76
+     - 25.85
      - dB
      - signoff run, sp
    * - S21 at 2.45 GHz, BLE mode
-     - 23.83
-     - 25.11
-     - 26.21
+     - 13.18
+     - 14.44
+     - 15.99
      - dB
      - signoff run, sp
    * - Noise figure at 1.575 GHz, GNSS mode
-     - 2.19
-     - 3.15
-     - 4.59
+     - 2.21
+     - 3.18
+     - 4.61
      - dB
      - signoff run, noise
    * - Noise figure at 2.45 GHz, BLE mode
-     - 1.99
-     - 2.59
-     - 3.43
+     - 2.16
+     - 2.80
+     - 3.66
      - dB
      - signoff run, noise
    * - Worst S11, 1.565 to 1.585 GHz, GNSS mode
-     - -9.75
-     - -9.72
-     - -9.26
+     - -11.93
+     - -11.93
+     - -11.11
      - dB
      - signoff run, sp
    * - Worst S11, 2.400 to 2.480 GHz, BLE mode
-     - -17.78
-     - -16.44
-     - -11.61
+     - -24.71
+     - -17.49
+     - -14.27
      - dB
      - signoff run, sp
    * - Rejection of 2.45 GHz in GNSS mode
-     - 17.74
-     - 21.43
-     - 22.19
+     - 20.02
+     - 22.76
+     - 22.82
      - dB
      - signoff run, sp
    * - Rejection of 1.575 GHz in BLE mode
-     - 10.62
-     - 11.62
-     - 11.96
+     - 8.75
+     - 9.90
+     - 10.63
      - dB
      - signoff run, sp
    * - Gain of a -40 dBm tone from a supply ramp, worse band
-     - 17.64
-     - 21.51
-     - 23.34
+     - 13.11
+     - 14.42
+     - 15.97
      - dB
      - signoff run, main
    * - Least Rollett K of the core, 0.1 to 10 GHz, GNSS mode
-     - 4.19
-     - 5.58
-     - 5.58
+     - 2.51
+     - 4.60
+     - 6.74
      - 
      - signoff run, stab
    * - Least Rollett K of the core, 0.1 to 10 GHz, BLE mode
-     - 1.81
-     - 2.24
-     - 2.24
+     - 2.00
+     - 2.59
+     - 2.64
      - 
      - signoff run, stab
    * - Supply current, GNSS mode
-     - 5.68
-     - 6.51
-     - 7.78
+     - 5.51
+     - 6.29
+     - 7.44
      - mA
      - make datasheet, power
    * - Supply current, BLE mode
-     - 5.72
-     - 6.55
-     - 7.83
+     - 5.56
+     - 6.35
+     - 7.50
      - mA
      - make datasheet, power
    * - Supply power, worse mode
-     - 9.78
-     - 11.79
-     - 14.81
+     - 9.50
+     - 11.42
+     - 14.18
      - mW
      - make datasheet, power
    * - Least core current after three supply ramps
-     - 4.11
-     - 4.76
-     - 5.52
+     - 4.14
+     - 4.77
+     - 5.47
      - mA
      - signoff run, startup
    * - Start-up time from a 100 ns supply ramp, worse mode
-     - 1.39
-     - 1.73
-     - 2.11
+     - 1.34
+     - 1.65
+     - 1.98
      - us
      - make datasheet, timing
    * - Band-change time, worse direction
-     - 0.97
-     - 1.34
-     - 1.62
+     - 0.96
+     - 1.33
+     - 1.61
      - us
      - make datasheet, timing
    * - Input 1 dB compression, GNSS mode
-     - -31.61
-     - -31.61
-     - -29.12
+     - 
+     - -25.31
+     - 
      - dBm
-     - model, make iip3
+     - make large, compression (tt only)
    * - Input 1 dB compression, BLE mode
-     - -35.01
-     - -34.85
-     - -33.09
+     - 
+     - -22.52
+     - 
      - dBm
-     - model, make iip3
+     - make large, compression (tt only)
    * - Two-tone IIP3, GNSS mode
-     - -22.01
-     - -22.01
-     - -19.50
+     - -15.11
+     - -14.94
+     - -12.36
      - dBm
      - model, make iip3
    * - Two-tone IIP3, BLE mode
-     - -25.54
-     - -25.35
-     - -23.56
+     - -9.56
+     - -7.80
+     - -7.80
      - dBm
      - model, make iip3
 
-The supply power at 1.8 V, 27 C and typical process is 11.79 mW against the 15 mW of the
-specification, and it rises to 14.81 mW at ff_cold, where the constant-gm bias runs its
-highest current at 1.89 V. Over 20 fixed-seed mismatch samples at tt, S21 is at least
-20.82 dB (GNSS) and 24.89 dB (BLE) (signoff run, sp). Rollett K is the least over pin
-inductances of 0 to 1500 pH on vdd, vss and rfout.
+The supply power at 1.8 V, 27 C and typical process is 11.42 mW against the 15 mW of the
+specification, and it rises to 14.18 mW at ff_cold, where the constant-gm bias runs its
+highest current at 1.89 V. The buffer draws 1.47 mA at tt and 1.92 mA at ff_cold. Over 20
+fixed-seed mismatch samples at tt, S21 is at least @@MC_GNSS@@ dB (GNSS) and @@MC_BLE@@ dB
+(BLE) (signoff run, sp). Rollett K is the least over pin inductances of 0 to 1500 pH on vdd,
+vss and rfout.
 
 Start-up and band-change times run from the start of the supply ramp or of a 1 ns edge on
 the band pin, driven through 1 kohm, to the moment when the core current and g are within
@@ -330,24 +348,23 @@ times are taken from node levels, and the gain of a tone is not followed through
 Compression and intercept
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's figures agree with the transistors at tt. The input 1 dB compression point on the
-extracted LNA (``make large``, compression at tt) is -32.2 dBm in GNSS mode and -35.5 dBm in
-BLE mode, 0.6 dB under the model's. Two tones 25 MHz apart through the extracted LNA
-(``make iip3``, two_tone at tt) give an IIP3 of -21.97 dBm (GNSS) and -25.33 dBm (BLE), within
-0.05 dB of the model's -22.01 and -25.35 dBm (model, make iip3), with third-order products
-that rise with a slope of 3.05 and 3.12.
+The output stage is the follower of the first design with 100 ohm from its drain to vdd. That
+drain drives the sink's gate through a 1 pF MIM, so the sink pulls harder as the follower lets
+go, and the stage delivers about +7 dBm of output intercept at the same 1.5 mA where the
+class-A follower gave -0.2 dBm. The BLE gain step then puts the BLE gain near 15 dB at tt.
 
-The IIP3 stretch row of the specification asks for -12 dBm at 2.45 GHz and is missed by 11.6
-to 13.5 dB over the corners (model, make iip3). The source follower sets it. Its 1.5 mA into
-50 ohm clips near -12.5 dBm out, the output 1 dB compression point is -11.4 dBm at tt
-(compression, extracted), and the model's two tones put the output intercept near -0.2 dBm.
-With 25 dB of BLE gain ahead of it, that is about -25 dBm at the input. Two ways to -12 dBm
-were worked through and neither meets the binding rows. A BLE gain cut to about 11.8 dB would
-meet it at tt, but the BLE gain spreads by 2.4 dB over the corners, which takes either S21
-under the 11 dB row at ss_hot or IIP3 under -12 dBm at ff_cold. An output intercept 13 dB
-higher needs about 4.6 times the follower's swing, so about 7 mA in the follower, which takes
-the supply power to about 21 mW against the 15 mW row. The row is printed unmet, and nothing
-is eased.
+Two tones 25 MHz apart through the extracted LNA at tt (two_tone) give an IIP3 of -15.07 dBm
+(GNSS) at -40 dBm a tone, and -10.88 dBm (BLE) at -35 dBm a tone. The GNSS products rise with
+a slope of 2.99 and agree with the model's -14.94 dBm (make iip3). The BLE products rise 3.6 dB
+for each dB, because the d limiter starts to conduct on the peaks, so the BLE intercept falls
+with level (-12.42 dBm at -30 dBm a tone), and the model's memoryless cubic reads -7.80 dBm,
+3 dB above the transistors at -35 dBm a tone. The IIP3 stretch row of the specification, on
+the model, is met at every corner (-9.56 dBm at worst, ss_hot). The agreement between model
+and transistors in BLE mode stays open in signoff/pending, with the attempts made.
+
+The input 1 dB compression point of the extracted LNA at tt (``make large``, compression) is
+-25.3 dBm in GNSS mode and -22.5 dBm in BLE mode. The model's compression points in the table
+above come from its cubic and are optimistic in BLE mode for the same reason.
 
 .. image:: plots/two_tone_gnss.png
 .. image:: plots/two_tone_ble.png
@@ -376,10 +393,11 @@ matched 50 ohm source.
 
 The model bench (``benches/model.tcl``) fits the parameters at each corner to the
 transistors: R, L and C to S11 at the centre and the band edges, the tank's centre and Q to
-S21 beyond the input network, the noise figure to ``.noise`` and a3 to a single-tone sweep
-from -48 to -39 dBm. It then compares a -40 dBm tone through the model with one through the
-extracted LNA. The model's gain agrees within 0.011 dB at both centres and every corner
-(signoff run, model), against the 1 dB of the specification. Note that this is close to
+S21 beyond the input network, the noise figure to ``.noise`` and a3 to single-tone sweeps from
+-39 to -30 dBm (GNSS) and -36 to -27 dBm (BLE). It then compares a -40 dBm tone through the
+model with one through the extracted LNA. The model's gain agrees within 0.008 dB at both
+centres and every corner (model bench at the four corners), against the 1 dB of the
+specification. Note that this is close to
 agreement by construction, since the model takes its gain from the same transistors at the
 same centre. The comparison shows that the small-signal S21 and the fitted a3 together
 predict a real tone.
@@ -394,29 +412,58 @@ The fitted card at tt (signoff run, model) is:
      - GNSS
      - BLE
    * - Gain at the centre
-     - 21.65 dB, 85.1 degrees
-     - 25.11 dB, 59.4 degrees
+     - 23.76 dB, 72.1 degrees
+     - 14.44 dB, 51.6 degrees
    * - Tank centre and Q
-     - 1.59 GHz, 5.68
-     - 2.50 GHz, 5.04
+     - 1.575 GHz, 6.29
+     - 2.47 GHz, 4.36
    * - Input R, L and C
-     - 27.9 ohm, 9.38 nH, 0.957 pF
-     - 38.7 ohm, 10.17 nH, 0.413 pF
+     - 33.0 ohm, 7.73 nH, 1.146 pF
+     - 61.5 ohm, 5.57 nH, 0.725 pF
    * - Noise figure
-     - 3.15 dB
-     - 2.59 dB
+     - 3.18 dB
+     - 2.80 dB
    * - a3 at the gate
-     - -298 per V2
-     - -370 per V2
+     - -95.0 per V2
+     - -31.9 per V2
 
-The model holds each band near its centre. Its rejection of the other band is 20.87 dB in
-GNSS mode and 15.45 dB in BLE mode at tt (``make sweep``), against 21.43 and 11.62 dB on the
-transistors, because one tank cannot follow the gentler lower skirt of the BLE response.
-At 100 MHz it reads -19.9 dB (GNSS) and -21.7 dB (BLE) against -21.1 and -19.6 dB on the
-transistors, and at 10 GHz -42.5 and -29.2 dB against -20.5 and -20.3 dB (curves at tt), so
-it is optimistic above the bands. Its S11 follows one series RLC and can be 2 dB off at the
-BLE band edges, and its noise figure holds at the centres only. Use the transistor benches
-for blockers far from the bands and for stability.
+The model holds each band near its centre. Its rejection of the other band is 21.00 dB in
+GNSS mode and 10.53 dB in BLE mode at tt (``make sweep``), against 22.76 and 9.90 dB on the
+transistors (signoff run, sp), because one tank cannot follow both skirts of each response.
+At 100 MHz it reads -16.6 dB (GNSS) and -24.3 dB (BLE) against -21.0 and -23.1 dB on the
+transistors, and at 10 GHz -39.2 and -32.0 dB against -24.6 and -21.7 dB (curves at tt), so
+it is optimistic above the bands. Its S11 follows one series RLC and can be off at the BLE
+band edges, its noise figure holds at the centres only, and its cubic does not follow the
+d limiter (see above). Use the transistor benches for blockers far from the bands, for
+strong signals and for stability.
+
+Layout
+------
+
+lna_core, bank_in and bank_load are drawn from the PDK's device generators by short Magic
+scripts (``make layout``), and every figure above simulates their extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Block
+     - Area
+     - Contents
+   * - lna_core
+     - 8826 um2
+     - M1 in a 7 by 32 array with dummies, M2 and M3 above it, M3 and the limiter in one deep
+       n-well, Cdc as four 20.5 um MIM units
+   * - bank_in
+     - 6678 um2
+     - the stack and its MIMs symmetric about one axis, in a substrate tap ring on s
+   * - bank_load
+     - 8441 um2
+     - as bank_in, with two MIM units a side, its tap ring on vss
+
+.. image:: plots/layout_lna_core.png
+.. image:: plots/layout_bank_in.png
+.. image:: plots/layout_bank_load.png
 
 Resistance that no simulation holds
 -----------------------------------
@@ -427,7 +474,10 @@ strap resistance. Both were estimated by hand from the drawn geometry. M1's gate
 (210 fingers of 1.15 um with one contact a finger, plus bars, spines, trunk and poly necks).
 The bank straps come to 0.90 ohm in bank_in and 0.72 ohm in bank_load. Added to copies of the
 cells at ss_hot (``make review``, schematic), they raise the GNSS noise figure by 0.13 dB, so
-about 4.7 dB is expected at ss_hot against the 5.0 dB limit.
+about 4.7 dB is expected at ss_hot against the 5.0 dB limit. A later reading of the drawn
+shapes with every term at res high and 85 C put M1's gate at 2.59 ohm, the bank paths at 0.88
+to 1.24 ohm and M1's source path to s at 0.46 ohm (design review, R28). Those figures, and the
+straps of M3, the limiter and the gain-step switches, are not yet in any run.
 
 What no simulation holds
 ------------------------

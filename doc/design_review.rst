@@ -4,8 +4,10 @@ Design review
 The plan of the LNA was reviewed before any design, by hand calculation only. Seven faults
 were found and the plan was fixed for each. The landed schematic was then read as a design
 review in its turn, which found R8 to R14, and the changed plan was reviewed once more, which
-found R15 to R17. The tables keep each finding with the run that now covers it and what that
-run printed.
+found R15 to R17. The model was reviewed on its own (R18 to R24), the extracted LNA as a
+whole (R25 to R32), and the plan for strong signals, modes, the current budget and the whole
+IP drawn (R33 to R37). The tables keep each finding with the run that now covers it and what
+that run printed.
 
 Unless a row says otherwise, a figure comes from ``make review`` or ``signoff run
 signoff/lna.toml``, with lna_core, bank_in and bank_load simulated from their extracted
@@ -259,3 +261,129 @@ review of their own, by working cases through them at the four corners.
        takes S11 from the transistors.
      - Model (make sweep) against the block runs at tt: S11 equal at both centres, 1.1 dB
        better at 2.48 GHz and 2.0 dB worse at 2.40 GHz.
+
+Review of the extracted LNA
+---------------------------
+
+The LNA with lna_core, bank_in and bank_load drawn and extracted, its model and its datasheet
+were read as a design review, with waveform probes and single-change scratch copies of the
+bankls deck. R28, R29 and R31 are covered by later work on the current budget and the whole
+IP drawn, and each says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R25
+     - The rated input was -22 dBm (GNSS) and -26 dBm (BLE), because at ff_cold M2 passed
+       1.95 V from drain to source there and reached 4.4 V at 0 dBm.
+     - high
+     - A second cascode M3 above M2 (gate on vdd through 200 ohm, 0.29 pF to s) and a
+       100 um diode-connected limiter from d to vdd, both drawn in lna_core. band_ctrl runs
+       from a rail of its own held to vss, with en held to vss at RF, the bias keeper is two
+       stacked pfets, and the gain-step switches are bootstrapped.
+     - stress at ff_cold, 0 dBm at each centre in its own mode, 1.5 nH pins: worst pair
+       1.93 V (the output's gain-step switch, GNSS mode), M1 1.41 V, M2 1.26 V, M3 1.49 V, the limiter 1.07 V.. make large over every corner, both tones in both modes: every pair holds 1.95 V up to 0 dBm in each band's own mode at every corner. A 1.575 GHz tone in BLE mode takes M3 to 1.952 V at ss_cold, which stays in signoff/pending (stress_cross_band)..
+   * - R26
+     - IIP3 was -25.3 dBm and IP1dB -35.5 dBm at 2.45 GHz, because the class-A follower
+       clipped at -12.5 dBm out behind 25 dB of BLE gain.
+     - high
+     - An output stage whose sink is driven in antiphase from the follower's drain, and a
+       BLE gain step (180 ohm in series with the port and about 1.1 kohm on d) that brings
+       the BLE gain near 15 dB.
+     - model at every corner: BLE IIP3 -7.8 to -9.6 dBm (make iip3), the stretch row met. two_tone at tt on the transistors: -10.9 dBm at -35 dBm a tone, -12.4 dBm at -30 dBm, 3 dB under the model, which stays in signoff/pending. compression at tt: IP1dB -25.3 dBm (GNSS) and -22.5 dBm (BLE).
+   * - R27
+     - The core runs 4.8 mA against the 2.5 mA budget and the LNA 11.8 mW against 7.6 mW,
+       and signoff/pending did not list it.
+     - medium
+     - Listed in signoff/pending (current_budget_2p5ma) and worked in later work on the
+       current budget. The core current did not rise here.
+     - power at tt: 11.42 mW, core current 4.77 mA (startup)..
+   * - R28
+     - M1's gate (2.59 ohm), the bank paths (0.88 to 1.24 ohm) and M1's source path
+       (0.46 ohm) measured from the drawn shapes at res high and 85 C are in no run.
+     - medium
+     - Covered by later work on the current budget, which redraws M1 and the banks and
+       redoes these estimates term by term.
+     - make review still adds the earlier 2.14, 0.90 and 0.72 ohm.
+   * - R29
+     - The analog configurations end SIGNOFF OPEN because their benches hold the bias, buffer
+       and band_ctrl as schematics.
+     - medium
+     - Covered by later work that draws the bias, buffer and control block.
+     - lna_core, bank_in and bank_load still end SIGNOFF OPEN on their listed rows.
+   * - R30
+     - The off input bank read 11.8 % (tt) and 14.9 % (ff_cold) under 0 dBm, because its
+       substrate capacitance was extracted onto an untied substrate at the board ground, and
+       the two copies of the bankls deck shared one band node.
+     - high
+     - A substrate tap ring around each bank on its vss port, and a band node for each copy.
+     - bankls at every corner: @@BANKLS_ALL@@. No extracted netlist holds an untied
+       substrate.
+   * - R31
+     - M1's tap ring has metal on one side only, Mref sits beside M1 with 4.3 um of
+       diffusion against 15.65 um, and Cdc's bottom plates sit over untapped substrate.
+     - low
+     - The banks' rings are closed in metal. The core's ring, Mref and the taps near Cdc are
+       covered by later work on the whole IP drawn.
+     - LVS and DRC of bank_in and bank_load. core_op mirror error: @@MIRROR@@.
+   * - R32
+     - Magic's extracted well capacitance and the diodes of top/wells.spice counted each bank
+       well junction twice.
+     - low
+     - The diodes are gone, so the extraction alone carries each junction. A schematic run
+       of a bank holds no well junction.
+     - bank at every corner: ratios 6.35 to 7.63 (input) and 5.10 to 6.11 (load), worst at ss_cold, against 5.83 and 4.71 before..
+
+The plan beyond the specification, reviewed
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R33
+     - A complementary output stage and a limiter would add about 0.3 pF on d, which once
+       retuned costs about 5 dB of GNSS gain.
+     - high
+     - The output stage keeps the follower's input, and Ctank was cut from 9.4 to 7.1 um
+       against the limiter and M3.
+     - d_load at tt: 272 fF from the core with its bias (M3, the limiter and Ctank at 7.1 um) against 338 fF before, 94 fF (GNSS) and 80 fF (BLE) from the buffer against 83 fF from the follower, and 175 fF from the off load bank against 192 fF, so the fixed capacitance on d fell.. sp at ss_hot: GNSS S21 19.5 dB and BLE 13.2 dB..
+   * - R34
+     - In standby band_ctrl's divider would still draw 48 uA, and a new pin en would join the
+       internal net en.
+     - high
+     - Covered by later work on standby and a low-gain mode.
+     - None yet.
+   * - R35
+     - A d limiter alone must be off at 0.3 V on d and take milliamps by 0.5 V, a window under
+       0.2 V.
+     - high
+     - M3 takes part of the swing, so the limiter may clamp d near 1.1 V above vdd. It
+       conducts 8 to 53 nA on average at -30 dBm at ss_hot (a scratch copy with a sense source
+       in series with the limiter, schematic).
+     - stress as in R25, compression at tt: IP1dB -25.3 dBm (GNSS) and -22.5 dBm (BLE), which misses the -22 dBm aimed for in BLE mode by 0.5 dB and stays in signoff/pending..
+   * - R36
+     - With d held, band_ctrl's input inverter and the bias keeper still passed 1.95 V
+       through the bounce of the chip's rails.
+     - medium
+     - The band input is filtered to vss, band_ctrl runs from a rail held to vss above
+       250 MHz, en is held to vss at RF, and the keeper is two stacked pfets. The stress row
+       runs with 1.5 nH a pin.
+     - stress as in R25: band_ctrl devices at most 1.91 V, the keeper 1.25 V.
+   * - R37
+     - The new rows would take CI past 90 minutes of CPU.
+     - medium
+     - bankls starts from the operating point, main reads its tones sooner, startup takes
+       4 us steps, stress runs at ff_cold only, and the stress matrix is a make target.
+     - @@CI@@

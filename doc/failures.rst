@@ -180,8 +180,9 @@ M2 stays near 0.55 V, so only about 0.6 V of peak swing is left. The follower cl
 -12.5 dBm out well before the core does, so the swing on d keeps growing past the 1 dB
 compression point. The gates of the band_ctrl inverter (the band pin) and of the bias keeper
 carry the on-chip supply and ground bounce on top of 1.89 V and pass 1.95 V a few dB higher,
-so a fix for M2 alone gains about 1 dB in BLE mode. No fix is in yet, and the datasheet rates
-the input power at -22 dBm (GNSS) and -26 dBm (BLE).
+so a fix for M2 alone gains about 1 dB in BLE mode. The fix is a second cascode with a d
+limiter (see "Second cascode and d limiter"), a filtered rail for band_ctrl and a stacked
+keeper (see "Control and bias inputs under supply bounce").
 
 Model
 -----
@@ -233,7 +234,9 @@ and the 4.6 dB aimed for. M3 adds about 0.013 dB through the capacitance at stac
 gate network about as much again. Three attempts did not close it: Ctank at 4.5 um read
 4.609 dB with the BLE centre at 2.56 GHz at tt; Cgate3 at 10 um read 4.607 dB with K down
 to 1.56; Cdc from 19.5 to 21.7 um (gate of M3 still on vdd) moved it by under 0.005 dB, and
-18.5 um made it 0.015 dB worse. Cdc stays at 20.5 um and Ctank at 5.0 um.
+18.5 um made it 0.015 dB worse. Cdc stays at 20.5 um. Once the banks' taps and the single
+count of their wells had taken 14 to 17 fF off the off banks, the BLE centre sat at 2.55 GHz
+at tt, and Ctank went back up to 7.1 um to bring it to 2.44 GHz.
 
 BLE gain step on the tank alone
 -------------------------------
@@ -328,3 +331,43 @@ was pulled off its rail. With the en inverter at 8 and 4 um instead of 2 and 1 u
 band_ctrl device reads at most 2.08 V (GNSS) and 2.04 V (BLE). That is still over 1.95 V,
 because the inverters sit across rails that themselves move apart by more than 1.95 V. That
 comes from the core's current and is not bounded here.
+
+The inverters' own supply fixes that. band_ctrl now runs from a rail of its own, 356 ohm of
+res_high_po from vdd with 1.8 pF to vss, which follows vss above about 250 MHz, so every
+inverter sits across a rail that does not bounce. That alone left 1.96 V (GNSS, ff_cold,
+stress), because en still rose 50 mV past the rail at the start of the tone. The six gate
+resistors of the bootstrapped switches hang on en, and their gates swing by a volt. 1 pF from
+en to vss returns that current locally, and every band_ctrl device then reads at most 1.91 V.
+
+Gain-step switches under 0 dBm
+------------------------------
+
+The gain step's two switches first took their gates straight from en. With 0 dBm at ff_cold
+(stress, 1.5 nH pins, extracted core and banks) the output switch read 2.21 V of gate-source
+in GNSS mode, because the port swings below 0 V under a gate at VDD, and the BLE load pfet read
+2.77 V from drain to gate, because d swings 1.1 V above VDD under a gate at 0 V. Both switches
+also pumped en through their gate capacitance. The output switch's gate is now bootstrapped to
+the port through 93 kohm and 1.8 pF, and reads 1.93 V. The pfet's gate bootstrapped to d from
+0 V still read 2.17 V, against the end of its channel on the 830 ohm resistor, which follows d
+by only three quarters. Its gate now also sits at 0.35 V in BLE mode, from a 37 and 163 kohm
+divider between en and vdd, and the pfet is 14 um instead of 10 um to keep its on
+resistance. It then reads under 1.9 V.
+
+Planted fault no longer caught
+------------------------------
+
+The band_ctrl_enb_input fault (the enb inverter reading band) took the GNSS gain at ss_hot to
+only 11.31 dB once the new output stage had raised the GNSS gain by about 1.4 dB, which is
+over the 11 dB of the s21_gnss row, so the fault was no longer caught there (sp, ss_hot, on a
+patched copy). The GNSS gain was not lowered to catch it. The same copy reads a GNSS noise
+figure of 6.46 dB at ss_hot, so the fault is now aimed at the nf_gnss row.
+
+Model intercept fitted too low in power
+---------------------------------------
+
+With the new output stage and the BLE gain near 15 dB, the single-tone sweep of -48 to
+-39 dBm compressed the BLE gain by only a few thousandths of a dB, which the simulator's error
+swamps. The fitted BLE intercept read -6.67 dBm against -8.44 dBm from two tones through the
+transistors at -35 dBm a tone (tt). The sweep now runs from -39 to -30 dBm in GNSS mode and
+from -36 to -27 dBm in BLE mode, where each band compresses by about 0.05 to 0.3 dB.
+
