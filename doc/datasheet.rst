@@ -333,7 +333,7 @@ package, unless it says model.
 The supply power at 1.8 V, 27 C and typical process is 11.42 mW against the 15 mW of the
 specification, and it rises to 14.18 mW at ff_cold, where the constant-gm bias runs its
 highest current at 1.89 V. The buffer draws 1.47 mA at tt and 1.92 mA at ff_cold. Over 20
-fixed-seed mismatch samples at tt, S21 is at least @@MC_GNSS@@ dB (GNSS) and @@MC_BLE@@ dB
+fixed-seed mismatch samples at tt, S21 is at least 23.15 dB (GNSS) and 14.07 dB
 (BLE) (signoff run, sp). Rollett K is the least over pin inductances of 0 to 1500 pH on vdd,
 vss and rfout.
 

@@ -220,7 +220,9 @@ review of their own, by working cases through them at the four corners.
        the transistors.
      - model at four corners and two_tone at tt: IIP3 at tt -22.13 dBm (GNSS) and
        -25.45 dBm (BLE) from the model against -21.97 and -25.33 dBm from the transistors,
-       whose products rise with a slope of 3.05 and 3.12.
+       whose products rise with a slope of 3.05 and 3.12. With the new output stage the sweep
+       moved to -39 to -30 dBm (GNSS) and -36 to -27 dBm (BLE), and the BLE model reads 3 dB
+       above the transistors (see R26 and the failure notes).
    * - R19
      - The phase at the centre came from a quadrature tap of the tank, a low-pass path that
        held S21 at -5 dB (GNSS) and +2.4 dB (BLE) at 100 MHz.
@@ -323,7 +325,7 @@ IP drawn, and each says so.
        the two copies of the bankls deck shared one band node.
      - high
      - A substrate tap ring around each bank on its vss port, and a band node for each copy.
-     - bankls at every corner: @@BANKLS_ALL@@. No extracted netlist holds an untied
+     - bankls at every corner: 0.48 % (tt), 0.20 % (ss_hot), 0.13 % (ss_cold) and 0.86 % (ff_cold). No extracted netlist holds an untied
        substrate.
    * - R31
      - M1's tap ring has metal on one side only, Mref sits beside M1 with 4.3 um of
@@ -331,7 +333,7 @@ IP drawn, and each says so.
      - low
      - The banks' rings are closed in metal. The core's ring, Mref and the taps near Cdc are
        covered by later work on the whole IP drawn.
-     - LVS and DRC of bank_in and bank_load. core_op mirror error: @@MIRROR@@.
+     - LVS and DRC of bank_in and bank_load. core_op mirror error: -1.51, -1.63, -2.18 and +0.12 % at tt, ss_hot, ss_cold and ff_cold.
    * - R32
      - Magic's extracted well capacitance and the diodes of top/wells.spice counted each bank
        well junction twice.

@@ -74,10 +74,10 @@ the rows "met on the schematic". The worst column is over tt, ss_hot, ss_cold an
 | Whole circuit, -40 dBm tone, worse band | main | 14.4 dB | | 13.1 dB (ss_hot) | at least 11 dB |
 | Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 4.60 | 2.59 | 2.00 (ss_cold, BLE) | above 1 |
 | Least core current after three supply ramps | startup | 4.77 mA | | 4.14 mA (ss_hot) | at least 1.25 mA |
-| S21 over 20 mismatch samples (tt) | sp | @@MC_GNSS@@ dB least | @@MC_BLE@@ dB least | | at least 11 dB |
+| S21 over 20 mismatch samples (tt) | sp | 23.15 dB least | 14.07 dB least | | at least 11 dB |
 | Model against the transistors, -40 dBm tone | model | 0.001 dB | 0.004 dB | 0.008 dB (ss_cold, BLE) | at most 1 dB |
 | Two-tone IIP3 of the model (stretch at 2.45 GHz) | model | -15.1 dBm | -7.9 dBm | -9.7 dBm (ss_hot, BLE) | at least -12 dBm |
-| Off-state input-bank shift at 0 dBm (stretch) | bankls | | @@BANKLS_TT@@ % | @@BANKLS_WORST@@ | at most 10 % |
+| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 0.48 % | 0.86 % (ff_cold) | at most 10 % |
 | Worst pair voltage of any MOSFET, 0 dBm at each centre (project row) | stress | | | 1.93 V (ff_cold, GNSS) | at most 1.95 V |
 
 Both stretch rows are met. The stress row is the project's own, unlocked in
