@@ -290,7 +290,10 @@ IP drawn, and each says so.
        from a rail of its own held to vss, with en held to vss at RF, the bias keeper is two
        stacked pfets, and the gain-step switches are bootstrapped.
      - stress at ff_cold, 0 dBm at each centre in its own mode, 1.5 nH pins: worst pair
-       1.93 V (the output's gain-step switch, GNSS mode), M1 1.41 V, M2 1.26 V, M3 1.49 V, the limiter 1.07 V.. make large over every corner, both tones in both modes: every pair holds 1.95 V up to 0 dBm in each band's own mode at every corner. A 1.575 GHz tone in BLE mode takes M3 to 1.952 V at ss_cold, which stays in signoff/pending (stress_cross_band)..
+       1.93 V (the output's gain-step switch, GNSS mode), M1 1.41 V, M2 1.26 V, M3 1.49 V, the
+       limiter 1.07 V. make large over every corner, both tones in both modes: every pair holds
+       1.95 V up to 0 dBm in each band's own mode at every corner. A 1.575 GHz tone in BLE mode
+       takes M3 to 1.952 V at ss_cold, which stays in signoff/pending (stress_cross_band).
    * - R26
      - IIP3 was -25.3 dBm and IP1dB -35.5 dBm at 2.45 GHz, because the class-A follower
        clipped at -12.5 dBm out behind 25 dB of BLE gain.
@@ -298,14 +301,17 @@ IP drawn, and each says so.
      - An output stage whose sink is driven in antiphase from the follower's drain, and a
        BLE gain step (180 ohm in series with the port and about 1.1 kohm on d) that brings
        the BLE gain near 15 dB.
-     - model at every corner: BLE IIP3 -7.8 to -9.6 dBm (make iip3), the stretch row met. two_tone at tt on the transistors: -10.9 dBm at -35 dBm a tone, -12.4 dBm at -30 dBm, 3 dB under the model, which stays in signoff/pending. compression at tt: IP1dB -25.3 dBm (GNSS) and -22.5 dBm (BLE).
+     - model at every corner: BLE IIP3 -7.8 to -9.6 dBm (make iip3), the stretch row met.
+       two_tone at tt on the transistors: -10.9 dBm at -35 dBm a tone, -12.4 dBm at -30 dBm,
+       3 dB under the model, which stays in signoff/pending. compression at tt: IP1dB -25.3 dBm
+       (GNSS) and -22.5 dBm (BLE).
    * - R27
      - The core runs 4.8 mA against the 2.5 mA budget and the LNA 11.8 mW against 7.6 mW,
        and signoff/pending did not list it.
      - medium
      - Listed in signoff/pending (current_budget_2p5ma) and worked in later work on the
        current budget. The core current did not rise here.
-     - power at tt: 11.42 mW, core current 4.77 mA (startup)..
+     - power at tt: 11.42 mW, core current 4.77 mA (startup).
    * - R28
      - M1's gate (2.59 ohm), the bank paths (0.88 to 1.24 ohm) and M1's source path
        (0.46 ohm) measured from the drawn shapes at res high and 85 C are in no run.
@@ -325,25 +331,31 @@ IP drawn, and each says so.
        the two copies of the bankls deck shared one band node.
      - high
      - A substrate tap ring around each bank on its vss port, and a band node for each copy.
-     - bankls at every corner: 0.48 % (tt), 0.20 % (ss_hot), 0.13 % (ss_cold) and 0.86 % (ff_cold). No extracted netlist holds an untied
-       substrate.
+     - bankls at every corner: 0.48 % (tt), 0.20 % (ss_hot), 0.13 % (ss_cold) and 0.86 %
+       (ff_cold). No extracted netlist holds an untied substrate.
    * - R31
      - M1's tap ring has metal on one side only, Mref sits beside M1 with 4.3 um of
        diffusion against 15.65 um, and Cdc's bottom plates sit over untapped substrate.
      - low
      - The banks' rings are closed in metal. The core's ring, Mref and the taps near Cdc are
        covered by later work on the whole IP drawn.
-     - LVS and DRC of bank_in and bank_load. core_op mirror error: -1.51, -1.63, -2.18 and +0.12 % at tt, ss_hot, ss_cold and ff_cold.
+     - LVS and DRC of bank_in and bank_load. core_op mirror error: -1.51, -1.63, -2.18 and +0.12
+       % at tt, ss_hot, ss_cold and ff_cold.
    * - R32
      - Magic's extracted well capacitance and the diodes of top/wells.spice counted each bank
        well junction twice.
      - low
      - The diodes are gone, so the extraction alone carries each junction. A schematic run
        of a bank holds no well junction.
-     - bank at every corner: ratios 6.35 to 7.63 (input) and 5.10 to 6.11 (load), worst at ss_cold, against 5.83 and 4.71 before..
+     - bank at every corner: ratios 6.35 to 7.63 (input) and 5.10 to 6.11 (load), worst at
+       ss_cold, against 5.83 and 4.71 before.
 
 The plan beyond the specification, reviewed
 -------------------------------------------
+
+The plan for strong signals, modes, the current budget and the whole IP drawn went to one
+reviewer, who worked it by hand against the landed cells and records. R34 is covered by later
+work on the modes.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +372,10 @@ The plan beyond the specification, reviewed
      - high
      - The output stage keeps the follower's input, and Ctank was cut from 9.4 to 7.1 um
        against the limiter and M3.
-     - d_load at tt: 272 fF from the core with its bias (M3, the limiter and Ctank at 7.1 um) against 338 fF before, 94 fF (GNSS) and 80 fF (BLE) from the buffer against 83 fF from the follower, and 175 fF from the off load bank against 192 fF, so the fixed capacitance on d fell.. sp at ss_hot: GNSS S21 19.5 dB and BLE 13.2 dB..
+     - d_load at tt: 272 fF from the core with its bias (M3, the limiter and Ctank at 7.1 um)
+       against 338 fF before, 94 fF (GNSS) and 80 fF (BLE) from the buffer against 83 fF from
+       the follower, and 175 fF from the off load bank against 192 fF, so the fixed capacitance
+       on d fell. sp at ss_hot: GNSS S21 19.5 dB and BLE 13.2 dB.
    * - R34
      - In standby band_ctrl's divider would still draw 48 uA, and a new pin en would join the
        internal net en.
@@ -374,7 +389,8 @@ The plan beyond the specification, reviewed
      - M3 takes part of the swing, so the limiter may clamp d near 1.1 V above vdd. It
        conducts 8 to 53 nA on average at -30 dBm at ss_hot (a scratch copy with a sense source
        in series with the limiter, schematic).
-     - stress as in R25, compression at tt: IP1dB -25.3 dBm (GNSS) and -22.5 dBm (BLE), which misses the -22 dBm aimed for in BLE mode by 0.5 dB and stays in signoff/pending..
+     - stress as in R25, compression at tt: IP1dB -25.3 dBm (GNSS) and -22.5 dBm (BLE), which
+       misses the -22 dBm aimed for in BLE mode by 0.5 dB and stays in signoff/pending.
    * - R36
      - With d held, band_ctrl's input inverter and the bias keeper still passed 1.95 V
        through the bounce of the chip's rails.
@@ -388,4 +404,6 @@ The plan beyond the specification, reviewed
      - medium
      - bankls starts from the operating point, main reads its tones sooner, startup takes
        4 us steps, stress runs at ff_cold only, and the stress matrix is a make target.
-     - @@CI@@
+     - The CPU of each bench at tt is in the README: bankls 164 s, main 166 s and startup 76 s
+       against 336, 230 and 109 s before, stress 107 s at ff_cold. .ci/run in a fresh clone
+       with an empty HOME: 828 s and 86 minutes of CPU on 8 cores.

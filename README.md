@@ -121,7 +121,9 @@ bench (`benches/model.tcl`, a command bench) fits it at each corner to S-paramet
 and a single-tone power sweep of the whole LNA, compiles it with OpenVAF, compares a -40 dBm
 tone through the model with one through the transistors, and runs two tones on the model
 for IIP3. `make iip3` and `make sweep` run longer records on the model and write
-`doc/iip3.rst` and `doc/sweep.rst`.
+`doc/iip3.rst` and `doc/sweep.rst`. The memoryless cubic does not follow the d limiter, so in
+BLE mode the model's IIP3 reads about 3 dB above two tones through the transistors, which
+stays open in `signoff/pending`.
 
 ## Layout
 
@@ -175,7 +177,16 @@ designer's slip:
 | core_limiter_left_out | the d limiter left out of lna_core, schematic and layout alike, so M3 reaches 2.16 V and the follower 2.36 V at 0 dBm | the stress row, at ff_cold |
 | source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
 
-@@CPU@@
+The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
+the drawn blocks, with up to five such runs sharing the 8-core machine, was: sp 22 s, noise 14
+s, stab 43 s (nine pin inductances), bank 7 s, power 41 s, startup 76 s (three ramps, the
+longest 1 ms), main 166 s, bankls 164 s, model 216 s (its block runs, the comparison and two
+tones on the model) and stress 107 s (at ff_cold, its only corner). bankls starts from the
+operating point, main reads its tones sooner and startup takes 4 us steps, which took them
+from 336, 230 and 109 s, and the model's higher sweep powers took it from 160 s. Outside CI,
+`make large` took about 35 minutes of wall time for its 36 stress runs and compression, with
+other runs sharing the 8-core machine. A whole CI run (`.ci/run` in a fresh clone with an
+empty HOME, 8 cores) took 828 s, or 86 minutes of CPU.
 
 ## Files
 
