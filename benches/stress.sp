@@ -49,7 +49,8 @@ define reverse_n(a, b, w) vecmax(min(a, b) - w)
 define drain_body(a, b, w) vecmax(max(a, b) - w)
 
 * Each run starts from the operating point with the tone at 5 ns, so the DC stress before it
-* counts too. 30 periods put every peak within a few mV of that of 200 ns.
+* counts too. 30 periods are read because on the design before the limiter a 200 ns tone at
+* ff_cold put no peak more than 1 mV above that of its first 20 ns.
 let overall = 0
 set overall_leader = none
 let body_overall = 0
