@@ -43,15 +43,17 @@ foreach centre 1.575e9 2.45e9
   let share_bank_in_{$band} = (onoise.m.x{$band}.xbank_in.xmupper.msky130_fd_pr__nfet_01v8 + onoise.m.x{$band}.xbank_in.xmlower.msky130_fd_pr__nfet_01v8) / source
   let share_bank_load_{$band} = (onoise.m.x{$band}.xbank_load.xmupper.msky130_fd_pr__nfet_01v8 + onoise.m.x{$band}.xbank_load.xmlower.msky130_fd_pr__nfet_01v8) / source
   let share_mref_{$band} = onoise.m.x{$band}.xcore.xmref.msky130_fd_pr__nfet_01v8 / source
+  let share_m3_{$band} = (onoise.m.x{$band}.xcore.xm3.msky130_fd_pr__nfet_01v8 + onoise_r.x{$band}.xcore.xrgate3.rbody + onoise_r.x{$band}.xcore.xrgate3.rhead) / source
+  let share_limiter_{$band} = onoise.m.x{$band}.xcore.xlimiter.msky130_fd_pr__nfet_01v8 / source
 
   * output stage, and its share in all
   let share_follower_{$band} = onoise.m.x{$band}.xbuffer.xmf.msky130_fd_pr__nfet_01v8 / source
   let share_follower_drain_{$band} = (onoise_r.x{$band}.xbuffer.xrdrain.rbody + onoise_r.x{$band}.xbuffer.xrdrain.rhead) / source
   let share_sink_{$band} = onoise.m.x{$band}.xbuffer.xmsink.msky130_fd_pr__nfet_01v8 / source
   let share_sink_bias_{$band} = (onoise_r.x{$band}.xbuffer.xrfilt.rbody + onoise_r.x{$band}.xbuffer.xrsink.rbody) / source
-  let share_gain_step_{$band} = (onoise_r.x{$band}.xbuffer.xrseries.rbody + onoise_r.x{$band}.xbuffer.xrseries.rhead + onoise.m.x{$band}.xbuffer.xmswitch.msky130_fd_pr__nfet_01v8 + onoise_r.x{$band}.xbuffer.xrload.rbody + onoise_r.x{$band}.xbuffer.xrload.rhead + onoise.m.x{$band}.xbuffer.xpload.msky130_fd_pr__pfet_01v8) / source
+  let share_gain_step_{$band} = (onoise_r.x{$band}.xbuffer.xrseries.rbody + onoise_r.x{$band}.xbuffer.xrseries.rhead + onoise.m.x{$band}.xbuffer.xmswitch.msky130_fd_pr__nfet_01v8 + onoise_r.x{$band}.xbuffer.xrload.rbody + onoise_r.x{$band}.xbuffer.xrload.rhead + onoise.m.x{$band}.xbuffer.xpload.msky130_fd_pr__pfet_01v8 + onoise_r.x{$band}.xbuffer.xrswitch.rbody + onoise_r.x{$band}.xbuffer.xrpload.rbody + onoise_r.x{$band}.xbuffer.xrpup.rbody) / source
   let share_buffer_{$band} = share_follower_{$band} + share_follower_drain_{$band} + share_sink_{$band} + share_sink_bias_{$band} + share_gain_step_{$band}
-  print noise_factor_{$band} share_m1_{$band} share_m2_{$band} share_lg_{$band} share_ls_{$band} share_ld_{$band} share_rb_{$band} share_bank_in_{$band} share_bank_load_{$band} share_mref_{$band}
+  print noise_factor_{$band} share_m1_{$band} share_m2_{$band} share_lg_{$band} share_ls_{$band} share_ld_{$band} share_rb_{$band} share_bank_in_{$band} share_bank_load_{$band} share_mref_{$band} share_m3_{$band} share_limiter_{$band}
   print share_follower_{$band} share_follower_drain_{$band} share_sink_{$band} share_sink_bias_{$band} share_gain_step_{$band} share_buffer_{$band}
 end
 .endc
