@@ -28,7 +28,7 @@ set stop 11.1e-9
 set step 10e-12
 
 # Available powers of the single-tone sweep for a3 in each band, and of the comparison tone
-# Each sweep compresses its band by about 0.05 to 0.3 dB. Below that the compression is lost
+# Each sweep compresses its band by about 0.02 to 0.3 dB at tt. Below that the compression is lost
 # in the simulator's error, and at -48 to -39 dBm the fitted BLE intercept read 1.8 dB above
 # two tones through the transistors.
 set sweep_dbm [dict create gnss {-39 -36 -33 -30} ble {-36 -33 -30 -27}]

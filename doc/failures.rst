@@ -369,5 +369,5 @@ With the new output stage and the BLE gain near 15 dB, the single-tone sweep of 
 -39 dBm compressed the BLE gain by only a few thousandths of a dB, which the simulator's error
 swamps. The fitted BLE intercept read -6.67 dBm against -8.44 dBm from two tones through the
 transistors at -35 dBm a tone (tt). The sweep now runs from -39 to -30 dBm in GNSS mode and
-from -36 to -27 dBm in BLE mode, where each band compresses by about 0.05 to 0.3 dB.
+from -36 to -27 dBm in BLE mode, where each band compresses by about 0.02 to 0.3 dB at tt.
 
