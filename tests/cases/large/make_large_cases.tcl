@@ -24,7 +24,6 @@ foreach {case drop} {crossing {} missing {ss_hot 0 ble}} {
     set folder [file join $here $case]
     file delete -force $folder
     spill [file join $folder compression.status] "0\n"
-    spill [file join $folder stress.status] "0\n"
     spill [file join $folder compression spec compression tt run.log] \
         "gain_gnss_m40 = 15.0\ngain_ble_m40 = 14.0\ngain_gnss_m20 = 14.5\ngain_ble_m20 = 13.0\nip1db_gnss_dbm = -12.5\nip1db_ble_dbm = -16.25\n"
     dict for {corner table} $worst {
