@@ -38,6 +38,12 @@ let s11_ble = db(s_3_3)
 meas sp s11_gnss_db max s11_gnss from=1.565e9 to=1.585e9
 meas sp s11_ble_db max s11_ble from=2.4e9 to=2.48e9
 
+* worst output match across each band, for the datasheet
+let s22_gnss = db(s_2_2)
+let s22_ble = db(s_4_4)
+meas sp s22_gnss_db max s22_gnss from=1.565e9 to=1.585e9
+meas sp s22_ble_db max s22_ble from=2.4e9 to=2.48e9
+
 * peak and tuned centre of each mode, the greatest S21 within its half of the sweep
 let gain_gnss = real(s21_gnss)
 let gain_ble = real(s21_ble)
