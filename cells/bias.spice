@@ -3,10 +3,12 @@
 .subckt bias icore ibuf vdd vss
 
 * beta multiplier, 16.7 uA a branch at tt
-* lvt, because a regular pfet needs 1.4 V of VSG at ss_cold; 2 fingers of 12/4 form the unit
-xmp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* lvt, because a regular pfet needs 1.4 V of VSG at ss_cold
+* Four fingers of 12/4 form the unit. At half that width the output mirrors needed 0.30 V of
+* Vdsat at ss_hot, which left no room for the drain voltage that M1 needs under icore.
+xmp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 * same unit as the outputs, so they mirror it with L = 4 um
-xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xmp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 * L = 4 um keeps the branch current flat with VDD
 xmn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four units of xmn1 (K = 4), so gm of xmn1 is close to 1/Rs
@@ -15,13 +17,15 @@ xmn2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16
 xrs vr vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 
 * outputs
-* Seven units for 117 uA, or 4.7 mA in M1 through the 1:42 replica, because the GNSS noise
+* Seven units for 113 uA, or 4.7 mA in M1 through the 1:42 replica, because the GNSS noise
 * figure at ss_hot read 5.06 dB with 2.5 mA once the package and the split grounds were in
-* place. More units here run out of compliance at ss_hot, so the ratio carries the rest.
-* L = 4 um holds the current within 5 % down to 0.4 V of VSD.
-xmcore icore vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=14 ad=24.36 as=27.84 pd=172.06 ps=196.64
+* place. An eighth unit would leave under 0.1 V over its Vdsat at ss_hot, so the ratio
+* carries the rest. icore sits about 0.4 V under vdd, at least 0.14 V over the Vdsat of this device at every
+* corner. Its fingers are 11.55 um, not the unit's 12, to hold the tt current where it was
+* while this mirror ran in triode at the slow corners.
+xmcore icore vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=323.4 l=4 nf=28 ad=46.893 as=50.243 pd=331.52 ps=355.2
 * three units for 50 uA
-xmbuf ibuf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
+xmbuf ibuf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=4 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 
 * start-up
 * While vn is low, kick is high and xminject pulls current from vp into vn. Once the

@@ -46,8 +46,10 @@ xmcas r icore x s sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.
 * The dummy beside Mcas sits between its drain and source, so it is held off on x.
 xmcasdummy r x x s sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * A diode stack of Mref and the replica needs 1.81 V at ss_cold, so the cascode gate
-* is lifted from the reference gate by this resistor instead, leaving M1 about 0.5 V.
-xrshift icore r s sky130_fd_pr__res_high_po w=0.69 l=10
+* is lifted from the reference gate by this resistor instead. Its 0.37 V leaves M1 0.35 to
+* 0.40 V, and icore low enough for the bias's core mirror to stay out of triode, which at
+* 10 um (0.53 V) it entered at both slow corners.
+xrshift icore r s sky130_fd_pr__res_high_po w=0.69 l=7
 
 * gate feed and cascode decoupling
 * Rb with Cgs of M1 filters the reference noise, and 40 kohm adds little noise at the gate

@@ -269,7 +269,9 @@ rect via1 10.74 -0.6 11.0 0.6
 rect metal2 10.74 -0.98 [expr {[mref_column 0] + 0.13}] 0.65
 
 # Rshift from icore down to r
-place xrshift sky130_fd_pr__res_high_po_0p69 20.0 9.0 l 10 guard 1 viagb 100
+place xrshift sky130_fd_pr__res_high_po_0p69 20.0 7.5 l 7 guard 1 viagb 100
+# icore from the cascode gate rail down to the upper head
+rect metal1 19.705 12.9 20.295 16.05
 rect metal1 $r_bus_low 2.5 20.295 3.5
 rect via1 [expr {$r_bus_low + 0.05}] 2.6 [expr {$r_bus_high - 0.05}] 3.4
 rect metal1 19.5 1.225 20.5 1.485
