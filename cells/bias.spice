@@ -20,9 +20,9 @@ xrs vr vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 * Seven units for 113 uA, or 4.7 mA in M1 through the 1:42 replica, because the GNSS noise
 * figure at ss_hot read 5.06 dB with 2.5 mA once the package and the split grounds were in
 * place. An eighth unit would leave under 0.1 V over its Vdsat at ss_hot, so the ratio
-* carries the rest. icore sits about 0.4 V under vdd, at least 0.14 V over the Vdsat of this device at every
-* corner. Its fingers are 11.55 um, not the unit's 12, to hold the tt current where it was
-* while this mirror ran in triode at the slow corners.
+* carries the rest. icore sits 0.37 V (slow corners) to 0.63 V (ff_cold) under vdd, at
+* least 0.14 V over the Vdsat of this device. Its fingers are 11.55 um, not the unit's 12,
+* to hold the tt current where it was while this mirror ran in triode at the slow corners.
 xmcore icore vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=323.4 l=4 nf=28 ad=46.893 as=50.243 pd=331.52 ps=355.2
 * three units for 50 uA
 xmbuf ibuf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=4 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
