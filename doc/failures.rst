@@ -371,3 +371,20 @@ swamps. The fitted BLE intercept read -6.67 dBm against -8.44 dBm from two tones
 transistors at -35 dBm a tone (tt). The sweep now runs from -39 to -30 dBm in GNSS mode and
 from -36 to -27 dBm in BLE mode, where each band compresses by about 0.02 to 0.3 dB at tt.
 
+
+Core mirror in triode at the slow corners
+-----------------------------------------
+
+The bias's core mirror (xmcore) ran in triode at ss_hot and ss_cold, because icore sat V(r)
+plus 0.53 V of xrshift above ground, 0.25 V under vdd, against a Vdsat of 0.30 V. The core
+then ran 8 to 11 % under its ratio where the GNSS noise margin is thinnest, and bias_op could
+not show it because its forced copy stopped at vdd - 0.4 V. A shorter xrshift alone (5 um)
+gave the mirror its margin but left M1 only 0.26 to 0.33 V of VDS, which at L = 0.15 um
+raised M1's share of the noise factor from 0.599 to 0.630 (noise_detail, tt, schematic) and
+the GNSS noise figure at ss_hot from 4.605 to 4.624 dB (noise, extracted). 6 um left 0.114 V
+of margin at ss_hot and 8 um with the wider mirrors 0.092 V (both from a schematic probe of
+@m[vdsat]). We doubled the width of the multiplier's pfet unit, which lowers the output
+mirrors' Vdsat from 0.30 to 0.23 V at ss_hot, and took xrshift to 7 um. The mirror now keeps
+0.14 V over its Vdsat at ss_hot (bias_op), M1 keeps 0.35 to 0.40 V (core_op), and xmcore's
+fingers are 11.55 um so that the core current at tt did not rise (4.665 mA against 4.676 mA).
+A first trim from the wrong base width gave 11.85 um and 4.783 mA at tt.
