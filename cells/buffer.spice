@@ -28,33 +28,57 @@ xrsink gfilt gsink vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcsink fdrain gsink sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * output coupling
-* 8 pF is 13 ohm at 1.575 GHz against the 50 ohm port
+* Two MIMs in series, so that the gain-step switch between them has a DC level of its own.
+* Between one MIM and the port it sat at 0 V, and outi swung 0.69 V below vss in BLE mode
+* under 0 dBm, which forward biased the switch's drain into the substrate.
 xcout src outi sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xcport outj out sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* switch level, VDD/3 from 186 and 93 kohm
+* 0.6 V keeps outi above vss under its swing in BLE mode and leaves the switch 1.2 V of gate
+* drive in GNSS mode. 62 kohm and the two MIMs settle in about 1 us.
+xrholdup vdd outi vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrholddown outi vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * BLE gain step
-* en is low in BLE mode. The switch then opens and leaves 180 ohm in series with the port,
-* and the pfet loads d with about 1.1 kohm. Together they take about 13 dB off the BLE gain,
+* en is low in BLE mode. The switch then opens and leaves 170 ohm in series with the port,
+* and the pfets load d with about 1 kohm. Together they take about 13 dB off the BLE gain,
 * so the follower's output intercept (about +7 dBm) keeps the input intercept above -12 dBm.
 * Most of the step is at the output, because loading d alone lowers the BLE rejection dB for
 * dB.
-xrseries outi out vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-* 100 um is 6 ohm in GNSS mode, fully on because the port sits at 0 V
-* Its gate is bootstrapped to the port through 93 kohm and 1.8 pF, because with the gate on
-* en the port's swing under 0 dBm put 2.21 V from gate to source and pumped en itself.
+xrseries outi outj vss sky130_fd_pr__res_high_po w=5.73 l=1.7
+* The switch's gate is bootstrapped to the port side through 93 kohm and 1.8 pF, so that its
+* drive holds under the swing in GNSS mode. A second MIM to outi would bypass the 170 ohm in
+* BLE mode.
 xrswitch en gate_switch vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcswitch gate_switch out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmswitch outi gate_switch out vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* 280 ohm on and 830 ohm of res_high_po. d sits within 30 mV of VDD, so the load draws
-* only 20 to 30 uA.
-* The gate is bootstrapped to d through 1 pF, bottom plate on the gate, and sits at 0.35 V in
-* BLE mode from a 37 and 163 kohm divider between en and vdd. With the gate on en, d swinging
-* 1.1 V over VDD under 0 dBm put 2.77 V from drain to gate, and bootstrapped from 0 V the
-* gate still took 2.17 V against the other end of the channel.
-xrpload en gate_load vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcswitch gate_switch outj sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 160 um, because it has 1.2 V of gate drive above the switch level
+xmswitch outi gate_switch outj vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+
+* BLE load on d
+* 0.8 pF, 920 ohm and the pfets load d with about 1 kohm in BLE mode. The MIM keeps the pfets
+* off d, which swings 1.1 V above VDD under 0 dBm and forward biased a pfet drain on d into its
+* n-well on vdd.
+xcload in load sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrload load lsw vss sky130_fd_pr__res_high_po w=2.85 l=6.8
+* In GNSS mode the pfets are off and lsw follows d from 0.45 VDD, set by 186 and 152 kohm, so
+* that it stays clear of the n-well on the upswing. In BLE mode the pfets hold lsw at VDD.
+xrloadup vdd load vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrloaddown load vss vss sky130_fd_pr__res_high_po w=0.35 l=164
+* Two stacked pfets, because lsw swings 2.1 V from about 1 V under VDD in GNSS mode, which is
+* more than one device holds from vdd. The middle sits at the level of lsw through its own
+* resistor, and the lower gate floats on its own resistor, so that it rides the swing between
+* lsw and the middle.
+xrmiddle load middle vss sky130_fd_pr__res_high_po w=0.35 l=200
+* The gates sit at 0.18 V in BLE mode from a 19 and 163 kohm divider between en and vdd. Lower
+* would put the bounce of vdd against vss, up to 1.96 V, across the upper pfet.
+xrpload en gate_load vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrpup vdd gate_load vss sky130_fd_pr__res_high_po w=0.35 l=176
-xcpload in gate_load sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* 14 um because the gate is driven 0.35 V short of the rail
-xpload in gate_load lsw vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xrload lsw vdd vss sky130_fd_pr__res_high_po w=2.85 l=6
+xrplower gate_load gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=200
+* The upper pfet is wide because its drain is on the quiet middle. The lower one is narrower
+* because d sees its capacitance on lsw in GNSS mode. Together about 160 ohm at ss_cold, so
+* that lsw rises at most 0.18 V over its n-well in BLE mode under 0 dBm.
+xpupper middle gate_load vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22
+xplower lsw gate_lower middle vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 .ends buffer
