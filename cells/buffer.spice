@@ -41,35 +41,38 @@ xrholdup vdd outi vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrholddown outi vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * BLE gain step
-* en is low in BLE mode. The switch then opens and leaves 170 ohm in series with the port,
+* en is low in BLE mode. The switch then opens and leaves 175 ohm in series with the port,
 * and the pfets load d with about 1 kohm. Together they take about 13 dB off the BLE gain,
 * so the follower's output intercept (about +7 dBm) keeps the input intercept above -12 dBm.
 * Most of the step is at the output, because loading d alone lowers the BLE rejection dB for
 * dB.
-xrseries outi outj vss sky130_fd_pr__res_high_po w=5.73 l=1.7
+xrseries outi outj vss sky130_fd_pr__res_high_po w=5.73 l=1.8
 * The switch's gate is bootstrapped to the port side through 93 kohm and 1.8 pF, so that its
-* drive holds under the swing in GNSS mode. A second MIM to outi would bypass the 170 ohm in
+* drive holds under the swing in GNSS mode. A second MIM to outi would bypass the 175 ohm in
 * BLE mode.
 xrswitch en gate_switch vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcswitch gate_switch outj sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 160 um, because it has 1.2 V of gate drive above the switch level
-xmswitch outi gate_switch outj vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+* 240 um, because it has 1.2 V of gate drive above the switch level, 1.1 V at ss_hot
+xmswitch outi gate_switch outj vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 
 * BLE load on d
-* 0.8 pF, 920 ohm and the pfets load d with about 1 kohm in BLE mode. The MIM keeps the pfets
-* off d, which swings 1.1 V above VDD under 0 dBm and forward biased a pfet drain on d into its
-* n-well on vdd.
-xcload in load sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrload load lsw vss sky130_fd_pr__res_high_po w=2.85 l=6.8
+* 0.33 pF, 890 ohm and the pfets load d with about 1 kohm in BLE mode, as the single pfet on d
+* did. The MIM keeps the pfets off d, which swings 1.1 V above VDD under 0 dBm and forward
+* biased that pfet's drain into its n-well on vdd.
+xcload in load sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xrload load lsw vss sky130_fd_pr__res_high_po w=2.85 l=6.5
 * In GNSS mode the pfets are off and lsw follows d from 0.45 VDD, set by 186 and 152 kohm, so
 * that it stays clear of the n-well on the upswing. In BLE mode the pfets hold lsw at VDD.
-xrloadup vdd load vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrloaddown load vss vss sky130_fd_pr__res_high_po w=0.35 l=164
+* Each swinging node takes the level through one resistor of its own, because the poly's
+* capacitance on load counts on d in GNSS mode.
+xrlevelup vdd level vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrleveldown level vss vss sky130_fd_pr__res_high_po w=0.35 l=164
+xrhold level load vss sky130_fd_pr__res_high_po w=0.35 l=200
 * Two stacked pfets, because lsw swings 2.1 V from about 1 V under VDD in GNSS mode, which is
-* more than one device holds from vdd. The middle sits at the level of lsw through its own
-* resistor, and the lower gate floats on its own resistor, so that it rides the swing between
-* lsw and the middle.
-xrmiddle load middle vss sky130_fd_pr__res_high_po w=0.35 l=200
+* more than one device holds from vdd. The middle sits at the level through its own resistor,
+* and the lower gate floats on its own resistor, so that it rides the swing between lsw and
+* the middle.
+xrmiddle level middle vss sky130_fd_pr__res_high_po w=0.35 l=200
 * The gates sit at 0.18 V in BLE mode from a 19 and 163 kohm divider between en and vdd. Lower
 * would put the bounce of vdd against vss, up to 1.96 V, across the upper pfet.
 xrpload en gate_load vss sky130_fd_pr__res_high_po w=0.35 l=20
