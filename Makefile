@@ -84,6 +84,7 @@ plots: layout iip3
 # run that printed no figure as failed.
 STRESS_POWERS := -40,-30,-20,-15,-10,-5,0,5,10
 LIMIT := 1.95
+JUNCTION_LIMIT := 0.3
 
 large: layout
 	rm -rf build/large && mkdir -p build/large
@@ -92,7 +93,7 @@ large: layout
 	( $(SIM) stress --corner $(CORNERS) --samples 0 --at power=$(STRESS_POWERS) --at cross=1 \
 	    -j 6 --out build/large/stress > build/large/stress.log 2>&1 ) & \
 	wait
-	tclsh benches/large_record.tcl build/large doc/large_signal.rst $(LIMIT)
+	tclsh benches/large_record.tcl build/large doc/large_signal.rst $(LIMIT) $(JUNCTION_LIMIT)
 
 # runs behind the datasheet's figures that no row holds, at every corner
 datasheet: layout

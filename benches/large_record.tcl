@@ -1,6 +1,8 @@
-# Record of the large-signal runs for make large: tclsh benches/large_record.tcl OUT RECORD LIMIT
+# Record of the large-signal runs for make large:
+# tclsh benches/large_record.tcl OUT RECORD LIMIT JUNCTION_LIMIT
 
 set number {-?[0-9.]+(?:[eE][+-]?[0-9]+)?}
+set supplies [dict create]
 
 proc slurp {path} {
     set channel [open $path r]
@@ -64,8 +66,17 @@ proc stress_runs {out} {
     global number
     set runs [dict create]
     foreach folder [glob -nocomplain -directory [file join $out stress spec stress] -type d *] {
-        if {![regexp "^(\[a-z_\]+)_cross_1\\.0_power_($number)$" [file tail $folder] -> corner power]} {
+        # The stress row sets the supply, so its value may stand in the folder name too.
+        set name [file tail $folder]
+        set supply ""
+        if {[regexp "_vdd_($number)" $name -> supply]} {
+            regsub "_vdd_$supply" $name "" name
+        }
+        if {![regexp "^(\[a-z_\]+)_cross_1\\.0_power_($number)$" $name -> corner power]} {
             error "unexpected run folder $folder"
+        }
+        if {$supply ne ""} {
+            dict set ::supplies $corner $supply
         }
         set power [expr {double($power)}]
         set log [file join $folder run.log]
@@ -74,7 +85,7 @@ proc stress_runs {out} {
             continue
         }
         foreach line [split [slurp $log] \n] {
-            if {[regexp "^(worst|gain)_(\[a-z_\]+?)_(\[mp\])\[0-9\]+_(v|db)\\s*=\\s*($number)\\s*$" $line -> quantity run sign unit value]} {
+            if {[regexp "^(worst|gain|junction)_(\[a-z_\]+?)_(\[mp\])\[0-9\]+_(v|db)\\s*=\\s*($number)\\s*$" $line -> quantity run sign unit value]} {
                 dict set runs $corner $power $quantity $run $value
             } elseif {[regexp {^highest pair in the ([a-z_]+) run at .* dBm: ([a-z0-9_]+)$} $line -> run device]} {
                 dict set runs $corner $power leader $run $device
@@ -84,7 +95,22 @@ proc stress_runs {out} {
     return $runs
 }
 
-proc stress_section {out limit} {
+# greatest junction forward bias of the run kinds at one corner and power, or - if any is missing
+proc junction_cell {runs corner power kinds} {
+    set highest -
+    foreach kind $kinds {
+        set value [cell $runs $corner $power junction $kind]
+        if {$value eq "-"} {
+            return -
+        }
+        if {$highest eq "-" || $value > $highest} {
+            set highest $value
+        }
+    }
+    return $highest
+}
+
+proc stress_section {out limit junction_limit} {
     set kinds {gnss ble gnss_tone_ble_mode ble_tone_gnss_mode}
     set lines [list "stress at every corner" "----------------------" ""]
     set runs [stress_runs $out]
@@ -96,7 +122,7 @@ proc stress_section {out limit} {
         set failed 1
     }
 
-    # A power is rated for a run kind while every corner holds the limit there and below.
+    # A power is rated for a run kind while every corner holds both limits there and below.
     set rated [dict create]
     foreach kind $kinds {
         dict set rated $kind none
@@ -107,7 +133,8 @@ proc stress_section {out limit} {
             set held 1
             foreach corner [dict keys $runs] {
                 set value [cell $runs $corner $power worst $kind]
-                if {$value eq "-" || $value > $limit} {
+                set junction [cell $runs $corner $power junction $kind]
+                if {$value eq "-" || $value > $limit || $junction eq "-" || $junction > $junction_limit} {
                     set held 0
                 }
             }
@@ -117,8 +144,9 @@ proc stress_section {out limit} {
             dict set rated $kind $power
         }
     }
-    lappend lines "Highest swept power in dBm at which every pair of every MOSFET holds $limit V at every" \
-        "corner, at that power and every lower one::" ""
+    lappend lines "Highest swept power in dBm at which every pair of every MOSFET holds $limit V, and" \
+        "every junction is forward biased by at most $junction_limit V, at every corner, at that power" \
+        "and every lower one::" ""
     foreach kind $kinds {
         set power [dict get $rated $kind]
         lappend lines [format "    %-24s %s" $kind [expr {$power eq "none" ? $power : [format %g $power]}]]
@@ -126,12 +154,17 @@ proc stress_section {out limit} {
     lappend lines ""
 
     foreach corner [lsort [dict keys $runs]] {
-        lappend lines "At $corner, the worst pair in V and the gain in dB by available power in dBm::" ""
+        set supply ""
+        if {[dict exists $::supplies $corner]} {
+            set supply " with vdd at [dict get $::supplies $corner] V"
+        }
+        lappend lines "At $corner$supply, the worst pair and the most forward junction over the run kinds in V," \
+            "and the gain in dB, by available power in dBm::" ""
         set header [format "    %-8s" power]
         foreach kind $kinds {
             append header [format "%-22s" $kind]
         }
-        lappend lines [string trimright "$header[format %-10s gain_gnss][format %-10s gain_ble]leading_device"]
+        lappend lines [string trimright "$header[format %-10s junction][format %-10s gain_gnss][format %-10s gain_ble]leading_device"]
         foreach power [lsort -real [dict keys [dict get $runs $corner]]] {
             set row [format "    %-8s" [format %g $power]]
             set missing 0
@@ -142,6 +175,14 @@ proc stress_section {out limit} {
                 }
                 append row [format "%-22s" $value]
             }
+            set junction [junction_cell $runs $corner $power $kinds]
+            if {$junction eq "-"} {
+                set missing 1
+            }
+            if {$junction ne "-"} {
+                set junction [format %.3f $junction]
+            }
+            append row [format "%-10s" $junction]
             foreach band {gnss ble} {
                 set gain [cell $runs $corner $power gain $band]
                 append row [format "%-10s" [expr {$gain eq "-" ? "-" : [format %.2f $gain]}]]
@@ -161,17 +202,18 @@ proc stress_section {out limit} {
 }
 
 proc main {argv} {
-    if {[llength $argv] != 3 || ![string is double -strict [lindex $argv 2]]} {
-        error "usage: tclsh benches/large_record.tcl OUT RECORD LIMIT"
+    if {[llength $argv] != 4 || ![string is double -strict [lindex $argv 2]]
+            || ![string is double -strict [lindex $argv 3]]} {
+        error "usage: tclsh benches/large_record.tcl OUT RECORD LIMIT JUNCTION_LIMIT"
     }
-    lassign $argv out record limit
+    lassign $argv out record limit junction_limit
     set lines [list "Large-signal runs" "=================" "" \
         "Generated by \`make large\` from the runs named below, whole LNA with its package" \
         "(1 nH a pin for compression, 1.5 nH for stress). lna_core, bank_in and bank_load are" \
         "simulated from their extracted layouts, and the bias, the buffer and band_ctrl as" \
         "schematics. Run folders are under $out. Do not edit by hand." ""]
     set failed 0
-    foreach section [list [compression_section $out] [stress_section $out $limit]] {
+    foreach section [list [compression_section $out] [stress_section $out $limit $junction_limit]] {
         lassign $section count text
         incr failed $count
         lappend lines {*}$text

@@ -634,7 +634,7 @@ proc large_record {case} {
     file mkdir [file dirname $record]
     file delete $record
     set status [catch {exec [info nameofexecutable] [file join $::root benches large_record.tcl] \
-        [file join $::cases large $case] $record 1.95 2>@1} output]
+        [file join $::cases large $case] $record 1.95 0.3 2>@1} output]
     set text ""
     if {[file readable $record]} {
         set channel [open $record r]
@@ -656,7 +656,7 @@ test "large record rates each kind at its own worst corner" {
     if {$status} {
         error $output
     }
-    foreach {kind expected} {gnss -10 ble -10 gnss_tone_ble_mode 10 ble_tone_gnss_mode none} {
+    foreach {kind expected} {gnss -10 ble -10 gnss_tone_ble_mode 0 ble_tone_gnss_mode none} {
         set power [rated $text $kind]
         if {$power ne $expected} {
             error "$kind rated at $power, expected $expected"
@@ -664,6 +664,12 @@ test "large record rates each kind at its own worst corner" {
     }
     if {![regexp {ip1db_ble_dbm +-16.25} $text]} {
         error "compression headline missing"
+    }
+    if {![regexp {At ss_hot with vdd at 1.89 V} $text] || [regexp {At tt with} $text]} {
+        error "supply of the ss_hot runs not recorded, or one given for tt"
+    }
+    if {![regexp -line {^    10 .* 0\.450 } $text]} {
+        error "most forward junction at tt and 10 dBm not in the table"
     }
 }
 

@@ -1,5 +1,7 @@
 # Writes the large-signal record cases here: tclsh tests/cases/large/make_large_cases.tcl
-# The worst pair voltages are chosen so that each run kind is limited at a different corner.
+# The worst pair voltages are chosen so that each run kind is limited at a different corner,
+# and one junction limits a kind whose pairs all hold. The ss_hot runs carry the supply that
+# the stress row sets in their folder names.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -20,6 +22,13 @@ set worst {
     ss_hot {-10 {1.60 1.50 1.40 1.60} 0 {2.00 1.90 1.60 1.60} 10 {2.40 2.20 1.80 1.80}}
 }
 
+# the same for the most forward junction
+set junction {
+    tt     {-10 {0.10 0.10 0.10 0.10} 0 {0.12 0.12 0.12 0.12} 10 {0.20 0.20 0.45 0.20}}
+    ss_hot {-10 {0.10 0.10 0.10 0.10} 0 {0.12 0.12 0.12 0.12} 10 {0.20 0.20 0.15 0.20}}
+}
+set suffix {tt "" ss_hot _vdd_1.89}
+
 foreach {case drop} {crossing {} missing {ss_hot 0 ble}} {
     set folder [file join $here $case]
     file delete -force $folder
@@ -29,15 +38,18 @@ foreach {case drop} {crossing {} missing {ss_hot 0 ble}} {
     dict for {corner table} $worst {
         dict for {power values} $table {
             set text ""
-            foreach kind {gnss ble gnss_tone_ble_mode ble_tone_gnss_mode} value $values {
+            set forward [dict get $junction $corner $power]
+            foreach kind {gnss ble gnss_tone_ble_mode ble_tone_gnss_mode} value $values bias $forward {
                 if {$drop eq [list $corner $power $kind]} {
                     continue
                 }
                 append text "worst_${kind}_[tag $power]_v = $value\n"
                 append text "highest pair in the $kind run at $power dBm: core_m2\n"
+                append text "junction_${kind}_[tag $power]_v = $bias\n"
             }
             append text "gain_gnss_[tag $power]_db = 14.0\ngain_ble_[tag $power]_db = 13.0\n"
-            spill [file join $folder stress spec stress ${corner}_cross_1.0_power_$power.0 run.log] $text
+            set name ${corner}_cross_1.0_power_$power.0[dict get $suffix $corner]
+            spill [file join $folder stress spec stress $name run.log] $text
         }
     }
 }
