@@ -388,3 +388,34 @@ mirrors' Vdsat from 0.30 to 0.23 V at ss_hot, and took xrshift to 7 um. The mirr
 0.14 V over its Vdsat at ss_hot (bias_op), M1 keeps 0.35 to 0.40 V (core_op), and xmcore's
 fingers are 11.55 um so that the core current at tt did not rise (4.665 mA against 4.676 mA).
 A first trim from the wrong base width gave 11.85 um and 4.783 mA at tt.
+
+Gain-step junctions forward biased under 0 dBm
+----------------------------------------------
+
+At 0 dBm d rises about 1.1 V above vdd, and the BLE gain step's pfet had its p+ drain on d in
+an n-well on vdd, so the drain junction was forward biased by 1.075 V at ff_cold and 1.175 V
+at ss_cold with 1.89 V (stress, extracted core and banks), a latch-up trigger through the
+vertical PNP. In BLE mode the output switch's node behind the coupling MIM sat at 0 V and swung
+0.69 V below vss, which forward biased the switch's drain into the substrate. The stress bench
+read reverse bias only and no pfet, so no row saw either. The bench now reads every junction
+and well, and the gain step was rebuilt so that no junction sits on a node that swings past a
+rail. The output switch sits between two 8 pF MIMs, held at VDD/3 through res_high_po, and the
+BLE load reaches d through 0.33 pF and 890 ohm into two stacked pfets whose nodes idle at
+0.45 VDD. The worst junction is now 0.198 V (a pfet drain in BLE mode, ss_cold at 1.89 V).
+
+Several tries were needed on the way:
+
+- A single pfet from vdd cannot hold. With its drain node swinging +1.11 and -1.03 V, the DC
+  level that keeps the junction under 0.3 V and drain to source under 1.95 V is only 0.11 V
+  wide (hand estimate), so the load became two stacked pfets.
+- Two 42 um pfets with their gate at 0.35 V let the drain node rise 0.306 V above its n-well in
+  BLE mode at ss_cold with 1.89 V, because about 250 ohm of channel is too much. Two 84 um
+  devices added 16 fF on d in GNSS mode. 112 and 42 um with the gate at 0.18 V hold it.
+- The switch's gate bootstrapped to both of its ends through two 0.9 pF MIMs bypassed the
+  series resistor, and the BLE gain read 18.35 dB at tt. The gate is now bootstrapped to the
+  port side only.
+- A 160 um switch with the divider's poly capacitance on the coupled node took 0.47 dB off the
+  GNSS gain at ss_hot (18.99 dB). The switch is 240 um, because it has only 1.2 V of gate drive
+  at VDD/3, and each swinging node has a hold resistor of its own.
+- The load MIM was first written on an inner net named d instead of the port, and d_load
+  stopped on a singular matrix.
