@@ -31,13 +31,14 @@ save v(xlarge.g) v(xlarge.s)
 + v(xsmall.g) v(xsmall.s) v(xsmall.xbank_in.drain)
 
 * The run starts from the operating point, where the banks already sit at their DC levels,
-* so no supply ramp is needed. The tone starts at 5 ns, and periods 20 to 40 are read. This
-* reads the same shift at tt as a 4 us run with a supply ramp within 0.02 points, and steps
-* of 20 ps the same as 10 ps within 0.02 points.
+* so no supply ramp is needed. The tone starts at 5 ns, and periods 10 to 20 are read. They
+* read 0.07 to 0.08 points less shift than periods 20 to 40 at tt and ff_cold in half the CPU,
+* and periods 20 to 40 read the same shift at tt as a 4 us run with a supply ramp within
+* 0.02 points. Steps of 20 ps read the same as 10 ps within 0.02 points.
 let frequency = 2.45e9
-let start = 5n + 20 / frequency
-let stop = 5n + 40 / frequency
-let finish = 5n + 40.5 / frequency
+let start = 5n + 10 / frequency
+let stop = 5n + 20 / frequency
+let finish = 5n + 20.5 / frequency
 tran 10p $&finish 0 20p
 
 * The bank current is the current of its top MIM, C (v(g) - v(drain)), so its capacitance
