@@ -61,10 +61,17 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold
 model-runs: layout
 	-$(SIM) model --corner $(CORNERS) --samples 0 -j 2 --out $(MODEL_RUNS)
 
-# two tones 1 MHz apart and a single tone on the model, recorded in doc/iip3.rst
+# two tones 1 MHz apart and a single tone on the model, and two tones 25 MHz apart through the
+# transistors at each level, recorded in doc/iip3.rst
+# A corner or level whose run fails is listed in the record as failed.
+TWO_TONE_RUNS := build/two_tone
+TWO_TONE_LEVELS := -40,-35,-30
+
 iip3: model-runs
-	tclsh benches/model_records.tcl iip3 $(MODEL_RUNS)/spec/model build/iip3 doc/iip3.rst
-	$(SIM) two_tone --corner tt --samples 0 --out build/two_tone
+	-$(SIM) two_tone --corner $(CORNERS) --samples 0 --at level=$(TWO_TONE_LEVELS) -j 2 \
+	    --out $(TWO_TONE_RUNS)
+	tclsh benches/model_records.tcl iip3 $(MODEL_RUNS)/spec/model build/iip3 doc/iip3.rst \
+	    $(TWO_TONE_RUNS)/spec/two_tone
 
 # S21, S11 and NF of the model from 0.1 to 10 GHz, recorded in doc/sweep.rst
 sweep: model-runs

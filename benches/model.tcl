@@ -20,19 +20,24 @@ set edges [dict create gnss {1.565e9 1.585e9} ble {2.4e9 2.48e9}]
 # the half of the sweep in which each mode's tank peak is sought
 set halves [dict create gnss {1.2e9 2.0e9} ble {2.0e9 3.0e9}]
 
-# Transient tones start from the operating point and settle for 6 ns, then the fundamental
-# is read over whole periods: 8 at 1.575 GHz and 12 at 2.45 GHz.
+# Single tones on the model (make iip3) start from the operating point and settle for 6 ns,
+# then the fundamental is read over whole periods: 8 at 1.575 GHz and 12 at 2.45 GHz.
 set settle 6e-9
 set periods [dict create gnss 8 ble 12]
 set stop 11.1e-9
 set step 10e-12
 
-# Available powers of the single-tone sweep for a3 in each band, and of the comparison tone
-# Each sweep compresses its band by about 0.02 to 0.3 dB at tt. Below that the compression is lost
-# in the simulator's error, and at -48 to -39 dBm the fitted BLE intercept read 1.8 dB above
-# two tones through the transistors.
-set sweep_dbm [dict create gnss {-39 -36 -33 -30} ble {-36 -33 -30 -27}]
-set compare_dbm -40
+# Two tones at the centre and one spacing above. A 40 ns window after the 6 ns settle holds
+# whole cycles of both tones and of both third-order products in each band (63 to 66 cycles
+# at GNSS, 97 to 100 at BLE). A 20 ps step moved the BLE products by 2 dB against 10 ps.
+set spacing 25e6
+set window 40e-9
+set tone_step 10e-12
+
+# a3 is fitted at fit_dbm a tone in both bands and checked at check_dbm in BLE mode. Two
+# GNSS tones at -30 dBm already compress the output stage, so GNSS is fitted alone.
+set fit_dbm -35
+set check_dbm -30
 
 # Run one deck in the run folder, and fail on any error that ngspice reports
 proc simulate {name text} {
@@ -78,17 +83,21 @@ proc transistor_head {title} {
         "vdd vdd 0 {vdd}"] \n]
 }
 
-# One LNA with its package in each mode, BAND through 1 kohm
-proc transistor_copies {} {
-    return {
-xgnss in_gnss pin_gnss band_gnss vdd_gnss vss_gnss 0 lna_top
-xpackage_gnss vdd_gnss vss_gnss pin_gnss vdd out_gnss 0 package
-xble in_ble pin_ble band_ble vdd_ble vss_ble 0 lna_top
-xpackage_ble vdd_ble vss_ble pin_ble vdd out_ble 0 package
-vband_gnss band_pin_gnss 0 0
-rband_gnss band_pin_gnss band_gnss 1k
-vband_ble band_pin_ble 0 {vdd}
-rband_ble band_pin_ble band_ble 1k}
+# One LNA with its package in each mode given, BAND through 1 kohm
+proc transistor_copies {{bands {gnss ble}}} {
+    set lines {}
+    foreach band $bands {
+        lappend lines \
+            "x$band in_$band pin_$band band_$band vdd_$band vss_$band 0 lna_top" \
+            "xpackage_$band vdd_$band vss_$band pin_$band vdd out_$band 0 package"
+    }
+    if {"gnss" in $bands} {
+        lappend lines "vband_gnss band_pin_gnss 0 0" "rband_gnss band_pin_gnss band_gnss 1k"
+    }
+    if {"ble" in $bands} {
+        lappend lines "vband_ble band_pin_ble 0 {vdd}" "rband_ble band_pin_ble band_ble 1k"
+    }
+    return \n[join $lines \n]
 }
 
 # One model instance in each mode
@@ -141,6 +150,79 @@ proc fourier_lines {vector frequency from to name} {
         [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to] \
         [format "let %s = 2 * sqrt(sum_i^2 + sum_q^2) / %.9g" $name [expr {$to - $from}]] \
         "print $name"]
+}
+
+# The same with the phase: v = a sin(wt + phase) prints a cos(phase) and a sin(phase) as
+# NAME_i and NAME_q
+proc phasor_lines {vector frequency from to name} {
+    set span [expr {$to - $from}]
+    return [list \
+        [format "let wave = 6.283185307179586 * %.9g * time" $frequency] \
+        "let in_phase = $vector * sin(wave)" \
+        "let quadrature = $vector * cos(wave)" \
+        [format "meas tran sum_i integ in_phase from=%.9g to=%.9g" $from $to] \
+        [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to] \
+        [format "let %s_i = 2 * sum_i / %.9g" $name $span] \
+        [format "let %s_q = 2 * sum_q / %.9g" $name $span] \
+        "print ${name}_i ${name}_q"]
+}
+
+# Two tones behind 50 ohm into each band's input given, the centre and one spacing above,
+# with 50 ohm loads
+proc two_tone_sources {{bands {gnss ble}}} {
+    global centre spacing
+    set lines {}
+    foreach band $bands {
+        set f [dict get $centre $band]
+        lappend lines \
+            [format "vlow_%s tone_low_%s 0 dc 0 sin(0 1m %.9g 0)" $band $band $f] \
+            [format "vhigh_%s tone_high_%s tone_low_%s dc 0 sin(0 1m %.9g 0)" $band $band $band \
+                [expr {$f + $spacing}]] \
+            "rsource_$band tone_high_$band in_$band 50" \
+            "rload_$band out_$band 0 50"
+    }
+    join $lines \n
+}
+
+# One transient with two tones of the given available power a tone in each band of levels
+# (band and dBm pairs). Each component prints as BAND_NAME_i and BAND_NAME_q.
+proc two_tone_control {levels} {
+    global centre spacing settle window tone_step
+    set lines [list .control "set num_threads=1" \
+        "save [join [lmap band [dict keys $levels] {string cat v(out_ $band )}]]"]
+    dict for {band dbm} $levels {
+        set f [dict get $centre $band]
+        set emf [expr {2.0 * [model::amplitude $dbm]}]
+        lappend lines [format "alter @vlow_%s\[sin\] = \[ 0 %.9g %.9g 0 \]" $band $emf $f]
+        lappend lines [format "alter @vhigh_%s\[sin\] = \[ 0 %.9g %.9g 0 \]" $band $emf \
+            [expr {$f + $spacing}]]
+    }
+    set end [expr {$settle + $window}]
+    lappend lines [format "tran 1p %.6g 0 %.6g" $end $tone_step]
+    dict for {band dbm} $levels {
+        set f [dict get $centre $band]
+        foreach {name tone} [list fund $f upper [expr {$f + $spacing}] \
+                low [expr {$f - $spacing}] high [expr {$f + 2.0 * $spacing}]] {
+            lappend lines {*}[phasor_lines v(out_$band) $tone $settle $end ${band}_$name]
+        }
+    }
+    lappend lines .endc .end
+    join $lines \n
+}
+
+# The two-tone point of each band of levels from a run's output (see model::two_tone_point)
+proc two_tone_points {output levels} {
+    set points [dict create]
+    dict for {band dbm} $levels {
+        set tones [dict create]
+        foreach name {fund upper low high} {
+            set re [printed $output ${band}_${name}_i]
+            set im [printed $output ${band}_${name}_q]
+            dict set tones $name [list [expr {hypot($re, $im)}] [expr {atan2($im, $re)}]]
+        }
+        dict set points $band [model::two_tone_point $dbm $tones]
+    }
+    return $points
 }
 
 # Transient at each available power, printing the fundamental at each load as
@@ -223,21 +305,16 @@ proc two_tone_deck {card band powers} {
 proc two_tone_powers {output count} {
     set rows {}
     for {set point 0} {$point < $count} {incr point} {
-        set fundamental [dbm [printed $output amplitude_fund_$point]]
-        set third [expr {([dbm [printed $output amplitude_im3_low_$point]] \
-            + [dbm [printed $output amplitude_im3_high_$point]]) / 2.0}]
+        set fundamental [model::dbm [printed $output amplitude_fund_$point]]
+        set third [expr {([model::dbm [printed $output amplitude_im3_low_$point]] \
+            + [model::dbm [printed $output amplitude_im3_high_$point]]) / 2.0}]
         lappend rows [list $fundamental $third]
     }
     return $rows
 }
 
-# Output power in dBm of an amplitude into 50 ohm
-proc dbm {amplitude} {
-    expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}
-}
-
 proc fit_corner {} {
-    global centre edges halves sweep_dbm dir
+    global centre edges halves fit_dbm dir
 
     # S-parameters of both modes, 5 MHz apart so that both centres are points
     set text [transistor_head "S-parameters of the LNA for the model"]
@@ -270,16 +347,12 @@ print nf_ble_db
 .end}
     set noise [simulate blocks_noise $text]
 
-    # single-tone power sweep for the third-order coefficient
-    set text [transistor_head "Single-tone power sweep of the LNA for the model"]
-    set powers [list [dict get $sweep_dbm gnss] [dict get $sweep_dbm ble]]
-    append text [transistor_copies] \n [tone_sources] \n [tone_control {*}$powers]
-    set sweep [tone_gains [simulate blocks_sweep $text] {*}$powers]
+    # two tones through the transistors at the fit level in both bands
+    set levels [dict create gnss $fit_dbm ble $fit_dbm]
+    set text [transistor_head "Two tones through the LNA for the model"]
+    append text [transistor_copies] \n [two_tone_sources] \n [two_tone_control $levels]
+    set points [two_tone_points [simulate fit_lna $text] $levels]
 
-    set amplitudes [dict create]
-    dict for {band list} $sweep_dbm {
-        dict set amplitudes $band [lmap power $list {model::amplitude $power}]
-    }
     set parameters [dict create]
     foreach {band s11 s21} {gnss s_1_1 s_2_1 ble s_3_3 s_4_3} {
         set f [dict get $centre $band]
@@ -297,13 +370,15 @@ print nf_ble_db
         dict set parameters lin_$band [dict get $rlc l]
         dict set parameters cin_$band [dict get $rlc c]
         dict set parameters nf_${band}_db [printed $noise nf_${band}_db]
-        dict set parameters a3_$band [model::cubic [dict get $amplitudes $band] [dict get $sweep $band] $transfer]
+        set point [dict get $points $band]
+        dict set parameters a3_$band [model::cubic_of_intercept [dict get $point iip3] $transfer \
+            [expr {[dict get $point alignment] < 0.0 ? -1 : 1}]]
     }
-    return $parameters
+    return [list $parameters $points]
 }
 
 proc main {} {
-    global dir root compare_dbm env
+    global dir root fit_dbm check_dbm env
 
     # model compiled into the run folder, and loaded by every deck run there
     set osdi [file join $dir lna.osdi]
@@ -320,37 +395,80 @@ proc main {} {
         "set numdgt=10" "set ngbehavior=hsa" "osdi $osdi"] \n]
     close $channel
 
-    set parameters [fit_corner]
+    lassign [fit_corner] parameters lna_fit
+
+    # two BLE tones through the transistors at the check level
+    set levels [dict create ble $check_dbm]
+    set text [transistor_head "Two tones through the LNA at the check level"]
+    append text [transistor_copies ble] \n [two_tone_sources ble] \n [two_tone_control $levels]
+    set lna_check [two_tone_points [simulate check_lna $text] $levels]
+
+    # Each a3 is scaled until two tones on the model read the transistors' intercept at the
+    # fit level within 0.01 dB, because the model's input and tank weigh the tones and
+    # products 25 MHz apart a little differently from the formula at the centre.
+    set levels [dict create gnss $fit_dbm ble $fit_dbm]
+    for {set pass 0} {1} {incr pass} {
+        set card [model::card lna_model $parameters]
+        set text [model_head "Two tones on the model at the fit level" $card]
+        append text \n [two_tone_sources] \n [two_tone_control $levels]
+        set model_fit [two_tone_points [simulate fit_model_$pass $text] $levels]
+        set worst 0.0
+        foreach band {gnss ble} {
+            set gap [expr {[dict get $model_fit $band iip3] - [dict get $lna_fit $band iip3]}]
+            set worst [expr {max($worst, abs($gap))}]
+            dict set parameters a3_$band \
+                [expr {[dict get $parameters a3_$band] * pow(10.0, $gap / 10.0)}]
+        }
+        if {$worst <= 0.01} {
+            break
+        }
+        if {$pass == 3} {
+            error "two tones on the model read [format %.3f $worst] dB off the transistors'\
+                intercept after four passes"
+        }
+    }
     set card [model::card lna_model $parameters]
 
-    # the comparison: a -40 dBm tone through the transistors and through the model
-    set text [transistor_head "A -40 dBm tone through the LNA"]
-    append text [transistor_copies] \n [tone_sources] \n [tone_control [list $compare_dbm]]
-    set lna [tone_gains [simulate compare_lna $text] [list $compare_dbm]]
-    set text [model_head "A -40 dBm tone through the model" $card]
-    append text \n [tone_sources] \n [tone_control [list $compare_dbm]]
-    set model [tone_gains [simulate compare_model $text] [list $compare_dbm]]
-
+    # The model's own products must show the sign of its a3, or the sign read from the
+    # transistors means nothing.
     foreach band {gnss ble} {
-        set lna_db [expr {20.0 * log10([lindex [dict get $lna $band] 0])}]
-        set model_db [expr {20.0 * log10([lindex [dict get $model $band] 0])}]
+        set alignment [dict get $model_fit $band alignment]
+        if {$alignment * [dict get $parameters a3_$band] <= 0.0 || abs($alignment) < 0.9} {
+            error "$band: the model's products have an alignment of [format %.3f $alignment]\
+                with a3 = [format %.4g [dict get $parameters a3_$band]]"
+        }
+    }
+
+    # two tones on the model at the check level
+    set levels [dict create gnss $fit_dbm ble $check_dbm]
+    set text [model_head "Two tones on the model at the check level" $card]
+    append text \n [two_tone_sources] \n [two_tone_control $levels]
+    set model_check [two_tone_points [simulate check_model $text] $levels]
+
+    # gain of the centre tone under two tones at the fit level, model against transistors
+    foreach band {gnss ble} {
+        set lna_db [expr {[dict get $lna_fit $band fundamental] - $fit_dbm}]
+        set model_db [expr {[dict get $model_fit $band fundamental] - $fit_dbm}]
         puts [format "lna_%s_db = %.4f" $band $lna_db]
         puts [format "model_%s_db = %.4f" $band $model_db]
         puts [format "err_%s_db = %.4f" $band [expr {abs($model_db - $lna_db)}]]
     }
 
-    # IIP3 of the model from two tones 20 dB under the intercept that its a3 gives
+    # intercepts, the model's at the fit level being the stretch row's figure
+    set fit_tag m[expr {abs($fit_dbm)}]
+    set check_tag m[expr {abs($check_dbm)}]
     foreach band {gnss ble} {
-        set f [dict get $parameters fc_$band]
-        set rlc [dict create r [dict get $parameters rin_$band] \
-            l [dict get $parameters lin_$band] c [dict get $parameters cin_$band]]
-        set expected [model::iip3_dbm [dict get $parameters a3_$band] \
-            [model::input_transfer $rlc $f]]
-        set input [expr {round($expected) - 20}]
-        set output [simulate two_tone_$band [two_tone_deck $card $band [list $input]]]
-        lassign [lindex [two_tone_powers $output 1] 0] fundamental third
-        puts [format "iip3_%s_dbm = %.3f" $band [model::intercept $input $fundamental $third]]
+        puts [format "iip3_%s_dbm = %.3f" $band [dict get $model_fit $band iip3]]
+        puts [format "lna_iip3_%s_%s_dbm = %.3f" $band $fit_tag [dict get $lna_fit $band iip3]]
+        puts [format "lna_alignment_%s = %.3f" $band [dict get $lna_fit $band alignment]]
     }
+    set lna_iip3 [dict get $lna_check ble iip3]
+    set model_iip3 [dict get $model_check ble iip3]
+    puts [format "lna_iip3_ble_%s_dbm = %.3f" $check_tag $lna_iip3]
+    puts [format "model_iip3_ble_%s_dbm = %.3f" $check_tag $model_iip3]
+    puts [format "iip3_err_ble_db = %.3f" [expr {abs($model_iip3 - $lna_iip3)}]]
+    puts [format "lna_im3_slope_ble = %.3f" [expr {([dict get $lna_check ble third] \
+        - [dict get $lna_fit ble third]) / ($check_dbm - $fit_dbm)}]]
 
     # The card is written last, so that make iip3 and make sweep find none for a corner
     # whose bench failed.

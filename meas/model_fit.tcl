@@ -101,52 +101,6 @@ proc model::crossing {frequencies magnitudes peak direction level} {
     }
 }
 
-# Third-order coefficient of y = x + a3 x^3 at the gate, from the fundamental gain at
-# several input amplitudes: gain = g0 (1 + 3/4 a3 (|T| A)^2), a straight line in A^2. The
-# amplitudes are of the incident wave in volts, the gains linear. The sweep must stay where
-# the cubic holds: every gain within 0.05 dB of the line, and every gate amplitude under the
-# peak of the cubic, sqrt(1 / (3 |a3|)).
-proc model::cubic {amplitudes gains transfer} {
-    set count [llength $amplitudes]
-    if {$count < 2 || $count != [llength $gains]} {
-        error "the cubic needs two or more amplitudes, each with its gain"
-    }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach a $amplitudes g $gains {
-        if {![string is double -strict $a] || ![string is double -strict $g] || $g <= 0.0} {
-            error "amplitude '$a' or gain '$g' is not a positive number"
-        }
-        set x [expr {$a * $a}]
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $g}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $g}]
-    }
-    set spread [expr {$count * $sxx - $sx * $sx}]
-    if {$spread <= 0.0} {
-        error "the amplitudes are all the same"
-    }
-    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
-    set g0 [expr {($sy - $slope * $sx) / $count}]
-    set t2 [expr {[sparam::cabs $transfer] ** 2}]
-    set a3 [expr {4.0 / 3.0 * $slope / ($g0 * $t2)}]
-
-    foreach a $amplitudes g $gains {
-        set line [expr {$g0 + $slope * $a * $a}]
-        if {$line <= 0.0 || abs(20.0 * log10($g / $line)) > 0.05} {
-            error "the gain at [format %.4g $a] V is [format %.3f [expr {20.0 * log10($g)}]] dB,\
-                off the cubic's line by more than 0.05 dB"
-        }
-        if {$a3 < 0.0 && [sparam::cabs $transfer] * $a >= sqrt(-1.0 / (3.0 * $a3))} {
-            error "the gate amplitude at [format %.4g $a] V is past the peak of the cubic"
-        }
-    }
-    return $a3
-}
-
 # Input IIP3 in dBm available, of a cubic at the gate behind the transfer T:
 # A_IP3^2 = 4 / (3 |a3| |T|^2), P = A^2 / (2 z0)
 proc model::iip3_dbm {a3 transfer {z0 50.0}} {
@@ -211,4 +165,53 @@ proc model::compression_point {inputs outputs} {
         set previous_drop [expr {$small_signal - $gain}]
     }
     error "the gain falls by less than 1 dB up to $previous_input dBm"
+}
+
+# Output power in dBm of an amplitude into z0
+proc model::dbm {amplitude {z0 50.0}} {
+    if {![string is double -strict $amplitude] || $amplitude <= 0.0} {
+        error "amplitude '$amplitude' is not a positive number"
+    }
+    expr {10.0 * log10($amplitude * $amplitude / (2.0 * $z0) / 1e-3)}
+}
+
+# One two-tone point through the amplifier. Tones is a dict of the output's components,
+# each {amplitude phase} in volts and radians of a sin(wt + phase): fund at the centre,
+# upper at the second tone, low and high the products at 2 f1 - f2 and 2 f2 - f1. The
+# intercept uses the mean product in dB. For a memoryless cubic behind linear filters each
+# product's phase less that of its tones (2 p1 - p2) is that of a3 plus a second difference
+# of the filter's phase, which is small near the centre, so the mean cosine of the two
+# (alignment, -1 to 1) gives the sign of a3.
+proc model::two_tone_point {input tones} {
+    foreach key {fund upper low high} {
+        if {![dict exists $tones $key] || [llength [dict get $tones $key]] != 2} {
+            error "no amplitude and phase for the component '$key'"
+        }
+        lassign [dict get $tones $key] amplitude phase
+        if {![string is double -strict $phase]} {
+            error "phase '$phase' of the component '$key' is not a number"
+        }
+        set level($key) [dbm $amplitude]
+        set angle($key) $phase
+    }
+    set third [expr {($level(low) + $level(high)) / 2.0}]
+    set lower [expr {$angle(low) - 2.0 * $angle(fund) + $angle(upper)}]
+    set higher [expr {$angle(high) - 2.0 * $angle(upper) + $angle(fund)}]
+    dict create fundamental $level(fund) third $third \
+        iip3 [intercept $input $level(fund) $third] \
+        alignment [expr {(cos($lower) + cos($higher)) / 2.0}]
+}
+
+# a3 of the cubic whose intercept behind the transfer T is iip3 dBm available, with the
+# sign given (the inverse of model::iip3_dbm)
+proc model::cubic_of_intercept {iip3 transfer sign} {
+    if {$sign != 1 && $sign != -1} {
+        error "the sign of a3 must be 1 or -1, not '$sign'"
+    }
+    set t2 [expr {[sparam::cabs $transfer] ** 2}]
+    if {$t2 <= 0.0} {
+        error "the input transfer is zero"
+    }
+    set amplitude [amplitude $iip3]
+    expr {$sign * 4.0 / (3.0 * $t2 * $amplitude * $amplitude)}
 }

@@ -360,45 +360,6 @@ test "tank peak on the edge of its half" {
     fails {model::tank $table s_2_1 $rlc 1.2e9 2.0e9} {on the edge of the 1.2e9 to 2.0e9 Hz}
 }
 
-# gains of g0 (1 + 3/4 a3 (|T| A)^2) at three amplitudes
-proc compressed {a3 transfer amplitudes} {
-    set t2 [expr {[sparam::cabs $transfer] ** 2}]
-    lmap a $amplitudes {expr {11.0 * (1.0 + 0.75 * $a3 * $t2 * $a * $a)}}
-}
-
-test "a3 from a power sweep" {
-    set amplitudes {0.005 0.007 0.01}
-    near [model::cubic $amplitudes [compressed -300.0 {1.0 2.0} $amplitudes] {1.0 2.0}] -300.0 1e-6
-}
-
-test "a3 with the sweep given from the top" {
-    set amplitudes {0.01 0.005 0.007}
-    near [model::cubic $amplitudes [compressed -150.0 {2.5 0.0} $amplitudes] {2.5 0.0}] -150.0 1e-6
-}
-
-test "a3 from gains off the cubic's line" {
-    # 0.2 dB under the line at the top amplitude, as a clipping stage gives
-    set amplitudes {0.002 0.003 0.004 0.005}
-    set gains [compressed -300.0 {2.0 0.0} $amplitudes]
-    lset gains end [expr {[lindex $gains end] * pow(10.0, -0.2 / 20.0)}]
-    fails {model::cubic $amplitudes $gains {2.0 0.0}} {off the cubic's line}
-}
-
-test "a3 from a sweep past the peak of the cubic" {
-    # |T| A reaches 0.04 V, and the peak of the cubic is at 0.033 V
-    set amplitudes {0.005 0.01 0.02}
-    fails {model::cubic $amplitudes [compressed -300.0 {2.0 0.0} $amplitudes] {2.0 0.0}} \
-        {past the peak of the cubic}
-}
-
-test "a3 from one amplitude" {
-    fails {model::cubic {0.01} {10.0} {1.0 0.0}} {two or more amplitudes}
-}
-
-test "a3 from a garbled gain" {
-    fails {model::cubic {0.005 0.01} {10.0 ten} {1.0 0.0}} {not a positive number}
-}
-
 test "IIP3 of a3 = -300 behind |T| = 2" {
     # A^2 = 4 / (3 * 300 * 4), P = A^2 / 100 W
     near [model::iip3_dbm -300.0 {2.0 0.0}] [expr {10.0 * log10(4.0 / 3600.0 / 100.0 / 1e-3)}] 1e-9
@@ -411,6 +372,69 @@ test "intercept of one two-tone point" {
 
 test "intercept with the product above the fundamental" {
     fails {model::intercept -40.0 -80.0 -20.0} {not below the fundamental}
+}
+
+test "a3 of an intercept undoes the intercept of a3" {
+    near [model::cubic_of_intercept [model::iip3_dbm -300.0 {2.0 0.0}] {2.0 0.0} -1] -300.0 1e-9
+    near [model::cubic_of_intercept [model::iip3_dbm 120.0 {0.5 1.5}] {0.5 1.5} 1] 120.0 1e-9
+    # 3 dB more intercept is half the a3
+    near [model::cubic_of_intercept -16.5321 {2.0 0.0} -1] -150.0 1e-3
+}
+
+test "a3 of an intercept with no sign" {
+    fails {model::cubic_of_intercept -10.0 {2.0 0.0} 0} {must be 1 or -1}
+}
+
+# Output components of two tones through a cubic, each {amplitude phase}: the tones at
+# -20 dBm, the products at low and high dBm with the phases that a3 of the given sign gives
+proc cubic_tones {low high sign} {
+    set pi [expr {acos(-1.0)}]
+    set p1 0.7
+    set p2 -1.9
+    set flip [expr {$sign < 0 ? $pi : 0.0}]
+    dict create fund [list [model::amplitude -20.0] $p1] upper [list [model::amplitude -20.0] $p2] \
+        low [list [model::amplitude $low] [expr {2.0 * $p1 - $p2 + $flip}]] \
+        high [list [model::amplitude $high] [expr {2.0 * $p2 - $p1 + $flip + 0.1}]]
+}
+
+test "two-tone point of a compressing cubic" {
+    set point [model::two_tone_point -40.0 [cubic_tones -80.0 -80.0 -1]]
+    near [dict get $point iip3] -10.0 1e-9
+    near [dict get $point fundamental] -20.0 1e-9
+    if {[dict get $point alignment] > -0.99} {
+        error "alignment [dict get $point alignment], expected near -1"
+    }
+}
+
+test "two-tone point of an expanding cubic" {
+    set point [model::two_tone_point -40.0 [cubic_tones -80.0 -80.0 1]]
+    if {[dict get $point alignment] < 0.99} {
+        error "alignment [dict get $point alignment], expected near 1"
+    }
+}
+
+test "two-tone point with unequal products, both orders" {
+    near [dict get [model::two_tone_point -40.0 [cubic_tones -78.0 -82.0 -1]] iip3] -10.0 1e-9
+    near [dict get [model::two_tone_point -40.0 [cubic_tones -82.0 -78.0 -1]] iip3] -10.0 1e-9
+    near [dict get [model::two_tone_point -40.0 [cubic_tones -74.0 -78.0 -1]] iip3] -12.0 1e-9
+}
+
+test "two-tone point with a product missing" {
+    set tones [cubic_tones -80.0 -80.0 -1]
+    dict unset tones high
+    fails {model::two_tone_point -40.0 $tones} {no amplitude and phase for the component 'high'}
+}
+
+test "two-tone point with a garbled phase" {
+    set tones [cubic_tones -80.0 -80.0 -1]
+    dict set tones low [list 1e-5 north]
+    fails {model::two_tone_point -40.0 $tones} {phase 'north' of the component 'low'}
+}
+
+test "two-tone point with a zero product" {
+    set tones [cubic_tones -80.0 -80.0 -1]
+    dict set tones low [list 0.0 0.0]
+    fails {model::two_tone_point -40.0 $tones} {not a positive number}
 }
 
 test "1 dB compression point" {
@@ -545,6 +569,45 @@ test "model IIP3 from two tones matches its a3" {
     if {abs($measured - $expected) > 0.2} {
         error "two tones read $measured dBm, a3 gives $expected dBm"
     }
+}
+
+# Phasor of a component printed as NAME_i and NAME_q
+proc printed_tone {output name} {
+    set re [value $output ${name}_i]
+    set im [value $output ${name}_q]
+    list [expr {hypot($re, $im)}] [expr {atan2($im, $re)}]
+}
+
+test "model products show the sign of a3" {
+    set saved $::model_parameters
+    foreach a3 {-300.0 300.0} {
+        set ::model_parameters [regsub {a3_gnss=\S+} $saved "a3_gnss=$a3"]
+        set emf [expr {2.0 * [model::amplitude -40.0]}]
+        set lines [list "nlna in out 0 lna_model band=0" \
+            "vlow tone_low 0 dc 0 sin(0 $emf 1.575e9 0)" \
+            "vhigh tone_high tone_low dc 0 sin(0 $emf 1.6e9 0)" \
+            "rsource tone_high in 50" "rload out 0 50" .control "tran 1p 46n 0 10p"]
+        foreach {name tone} {fund 1.575e9 upper 1.6e9 low 1.55e9 high 1.625e9} {
+            lappend lines "let wave = 6.283185307179586 * $tone * time" \
+                "let in_phase = v(out) * sin(wave)" "let quadrature = v(out) * cos(wave)" \
+                "meas tran sum_i integ in_phase from=6n to=46n" \
+                "meas tran sum_q integ quadrature from=6n to=46n" \
+                "let ${name}_i = 2 * sum_i / 40n" "let ${name}_q = 2 * sum_q / 40n" \
+                "print ${name}_i ${name}_q"
+        }
+        lappend lines .endc
+        set output [run_model sign [join $lines \n]]
+        set tones [dict create]
+        foreach name {fund upper low high} {
+            dict set tones $name [printed_tone $output $name]
+        }
+        set alignment [dict get [model::two_tone_point -40.0 $tones] alignment]
+        if {$alignment * $a3 <= 0.0 || abs($alignment) < 0.9} {
+            set ::model_parameters $saved
+            error "a3 = $a3 gave an alignment of $alignment"
+        }
+    }
+    set ::model_parameters $saved
 }
 
 test "model past the peak of its cubic" {
