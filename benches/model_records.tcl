@@ -233,7 +233,11 @@ proc transistor_table {found results} {
                 }
             }
             lassign [dict get $results $corner] status figures
-            lappend row [expr {$status eq "ok" ? [format %.2f [dict get $figures iip3_$band]] : "failed"}]
+            if {$status eq "ok"} {
+                lappend row [format %.2f [dict get $figures iip3_$band]]
+            } else {
+                lappend row failed
+            }
             lappend rows $row
         }
     }
