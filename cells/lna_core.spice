@@ -25,11 +25,15 @@ xrgate3 vdd gate3 s sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcgate3 gate3 s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * d limiter
-* Diode-connected from d to vdd in a p-well on vdd, so its current stays in the tank loop. It
-* holds d within about 1.1 V above vdd at 0 dBm, where M3 would otherwise pass 1.95 V, and
-* it is off at the 0.3 V swing of a compressed output. The swing below vdd needs no device of
-* its own.
-xlimiter d d vdd vdd sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* A diode-connected pair from d to vdd, one for each direction, so its current stays in the
+* tank loop. It holds d within about 1.1 V of vdd at 0 dBm, where M3 would otherwise pass
+* 1.95 V. Its p-well sits at s through xrlimiter, so that the body effect lifts both
+* thresholds to about 0.8 V and the drain junctions on d stay reversed by about 1.8 V. On
+* vdd the pair bent at the 0.6 V swing of two -30 dBm BLE tones, and the d junction
+* conducted into the well below vdd. The two share one row of fingers, alternately gated.
+xlimiter d d vdd lbody sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.975 pd=52.9 ps=58.2
+xlimiterdown vdd vdd d lbody sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.975 as=7.25 pd=58.2 ps=52.9
+xrlimiter lbody s s sky130_fd_pr__res_high_po w=0.35 l=10
 
 * No fixed Cex from g to s: the drawn gate network and the bottom plates of Cdc already add
 * more than its 44 fF.
@@ -58,6 +62,6 @@ xcvcas icore s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sets the BLE resonance of Ld with the off load bank, sized on the extracted netlists
 * because the drawn cascode and bank add their own capacitance on d
 * It returns to vdd beside Ld, because on s its current would move the source of M1.
-xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 .ends lna_core

@@ -4,7 +4,7 @@
 # capacitor sides in um, re-tuned after extraction
 # Cex is left out while its side is 0, because the drawn gate already brings more than it.
 set cex_side 0
-set ctank_side 7.1
+set ctank_side 9
 set cdc_side 20.5
 set cdc_columns 4
 set cdc_rows 1
@@ -353,9 +353,11 @@ rect metal1 -7.47 [expr {$m3_y - 3.0}] -7.12 [expr {$m3_y - 2.4}]
 rect via1 -7.42 [expr {$m3_y - 2.95}] -7.16 [expr {$m3_y - 2.45}]
 rect metal2 -7.47 $stack_low -7.12 [expr {$m3_y - 2.4}]
 
-# limiter: a diode-connected row from d to vdd above M3, in its own p-well on vdd
+# limiter: a row from d to vdd above M3, in its own p-well, tied to s through Rlimiter
 # An n-well strip across the deep n-well splits it from the p-well of M3. Odd columns are d
-# and run down to the d bus, even and outer columns are vdd and run up to the vdd bus.
+# and run down to the d bus, even and outer columns are vdd and run up to the vdd bus. Even
+# fingers are gated from d below the row and odd fingers from vdd above it, so the row holds
+# both devices of the pair.
 set limiter_x $m3_x
 set limiter_y 32.0
 place xlimiter sky130_fd_pr__nfet_01v8 $limiter_x $limiter_y w 5 l 0.15 nf 20 guard 1 viagr 100
@@ -374,13 +376,13 @@ for {set j 0} {$j <= 20} {incr j} {
     }
 }
 
-# limiter gates to d, a rail on each side of the row joined on the left
+# limiter gates, to d on the rail below the row and to vdd on the rail above it
 set limiter_bottom_high 28.4
 set limiter_top_low 35.5
 set limiter_top_high 36.0
 rect metal1 -5.5 [expr {$d_low + 0.2}] 5.7 $limiter_bottom_high
 rect metal1 -5.5 $limiter_top_low 5.7 $limiter_top_high
-rect metal1 -5.5 [expr {$d_low + 0.2}] -5.0 $limiter_top_high
+rect metal1 4.8 $limiter_top_low 5.2 [expr {$tap_top + 0.145}]
 rect via1 -4.0 [expr {$d_low + 0.3}] 5.5 [expr {$d_high - 0.1}]
 for {set k 0} {$k <= 18} {incr k 2} {
     set x [limiter_finger $k]
@@ -407,15 +409,27 @@ rect metal1 [expr {$tap_right - 0.145}] [expr {$well_bottom + 0.2}] [expr {$tap_
 rect viali -3.8 [expr {$tap_top - 0.085}] [expr {$tap_right - 0.3}] [expr {$tap_top + 0.085}]
 rect metal1 -4.0 [expr {$tap_top - 0.145}] [expr {$tap_right + 0.145}] [expr {$tap_top + 0.145}]
 
-# limiter p-well ring to the tap, and the vdd bus over the top tap
-rect metal1 [expr {$limiter_x + 5.2}] [expr {$limiter_y - 0.3}] $tap_right [expr {$limiter_y + 0.3}]
+# limiter p-well ring across the tap on m2 to the top of Rlimiter, whose foot drops onto its
+# own substrate ring (s)
+set rlimiter_x 14.3
+set rlimiter_y 29.0
+place xrlimiter sky130_fd_pr__res_high_po_0p35 $rlimiter_x $rlimiter_y l 10 guard 1 viagb 100
+rect metal1 [expr {$limiter_x + 5.2}] [expr {$limiter_y - 0.3}] 10.0 [expr {$limiter_y + 0.3}]
+rect via1 9.6 [expr {$limiter_y - 0.13}] 9.86 [expr {$limiter_y + 0.13}]
+rect metal2 9.5 [expr {$limiter_y - 0.25}] [expr {$rlimiter_x + 0.15}] [expr {$limiter_y + 0.25}]
+rect metal2 [expr {$rlimiter_x - 0.15}] [expr {$limiter_y - 0.25}] [expr {$rlimiter_x + 0.15}] [expr {$rlimiter_y + 5.7}]
+rect metal1 [expr {$rlimiter_x - 0.2}] [expr {$rlimiter_y + 5.2}] [expr {$rlimiter_x + 0.2}] [expr {$rlimiter_y + 5.8}]
+rect via1 [expr {$rlimiter_x - 0.13}] [expr {$rlimiter_y + 5.37}] [expr {$rlimiter_x + 0.13}] [expr {$rlimiter_y + 5.63}]
+rect metal1 [expr {$rlimiter_x - 0.125}] [expr {$rlimiter_y - 7.6}] [expr {$rlimiter_x + 0.125}] [expr {$rlimiter_y - 6.9}]
+
+# the vdd bus over the top tap
 rect metal2 -4.0 $vdd_low [expr {$tap_right + 0.145}] $vdd_high
 rect via1 -3.8 [expr {$tap_top - 0.13}] [expr {$tap_right - 0.3}] [expr {$tap_top + 0.13}]
 
 # Ctank from d to vdd, above the vdd bus
 # The top plate (d) is fed by an m4 strip from the left end of the d bus, clear of the
 # limiter, and the bottom plate drops onto the vdd bus.
-set ctank_x -3.3
+set ctank_x -2.3
 set ctank_y [expr {$vdd_high + 1.0 + $ctank_side / 2.0 + 0.2}]
 place xctank sky130_fd_pr__cap_mim_m3_1 $ctank_x $ctank_y w $ctank_side l $ctank_side
 rect via2 -6.1 [expr {$d_low + 0.1}] -5.3 [expr {$d_high - 0.1}]
