@@ -1,4 +1,4 @@
-# Verilog-A model of the LNA, fitted at one corner and checked with a tone through the transistors
+# Verilog-A model of the LNA, fitted at one corner and checked with two tones through the transistors
 
 set root [pwd]
 source [file join $root meas model_fit.tcl]
@@ -35,7 +35,7 @@ set window 40e-9
 set tone_step 10e-12
 
 # a3 is fitted at fit_dbm a tone in both bands and checked at check_dbm in BLE mode. Two
-# GNSS tones at -30 dBm already compress the output stage, so GNSS is fitted alone.
+# GNSS tones at -30 dBm already compress the output stage, so GNSS is fitted and not checked.
 set fit_dbm -35
 set check_dbm -30
 
