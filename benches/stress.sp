@@ -23,6 +23,7 @@ save v(vdd_chip) v(vss_chip) v(out)
 + v(xlna.g) v(xlna.s) v(xlna.d) v(xlna.icore) v(xlna.ibuf) v(xlna.en)
 + v(xlna.pwell_in) v(xlna.pwell_load) v(xlna.deep_in) v(xlna.deep_load)
 + v(xlna.xcore.dm) v(xlna.xcore.stack) v(xlna.xcore.gate3) v(xlna.xcore.x) v(xlna.xcore.r)
++ v(xlna.xcore.lbody)
 + v(xlna.xbank_in.drain) v(xlna.xbank_in.middle) v(xlna.xbank_in.source)
 + v(xlna.xbank_in.gate_upper) v(xlna.xbank_in.gate_lower)
 + v(xlna.xbank_load.drain) v(xlna.xbank_load.middle) v(xlna.xbank_load.source)
@@ -62,7 +63,6 @@ set overall_leader = none
 let body_overall = 0
 let junction_overall = -10
 set junction_leader = none
-let limiter_overall = -10
 foreach frequency 1.575e9 2.45e9
   if $frequency < 2e9
     set tone = gnss
@@ -113,6 +113,7 @@ foreach frequency 1.575e9 2.45e9
       let gate3 = v(xlna.xcore.gate3)
       let x = v(xlna.xcore.x)
       let r = v(xlna.xcore.r)
+      let lbody = v(xlna.xcore.lbody)
       let in_drain = v(xlna.xbank_in.drain)
       let in_middle = v(xlna.xbank_in.middle)
       let in_source = v(xlna.xbank_in.source)
@@ -152,6 +153,7 @@ foreach frequency 1.575e9 2.45e9
       let core_m2 = pair(stack, icore, dm)
       let core_m3 = pair(d, gate3, stack)
       let core_limiter = pair(d, d, chip_vdd)
+      let core_limiterdown = pair(chip_vdd, chip_vdd, d)
       let core_mref = pair(x, r, s)
       let core_mrefdummy = pair(x, s, s)
       let core_mcas = pair(r, icore, x)
@@ -196,7 +198,7 @@ foreach frequency 1.575e9 2.45e9
 
       let highest = 0
       set leader = none
-      foreach device core_m1 core_m2 core_m3 core_limiter core_mref core_mrefdummy core_mcas core_mcasdummy
+      foreach device core_m1 core_m2 core_m3 core_limiter core_limiterdown core_mref core_mrefdummy core_mcas core_mcasdummy
       + bank_in_mupper bank_in_mlower bank_load_mupper bank_load_mlower
       + buffer_mf buffer_mdiode buffer_msink buffer_mswitch buffer_pupper buffer_plower
       + bias_mp1 bias_mp2 bias_mn1 bias_mn2 bias_mcore bias_mbuf bias_mkeep bias_mkeeplow bias_msense bias_minject
@@ -234,8 +236,8 @@ foreach frequency 1.575e9 2.45e9
       let core_m2_source = nplus(dm, s)
       let core_m3_drain = nplus(d, stack)
       let core_m3_source = nplus(stack, stack)
-      let core_limiter_drain = nplus(d, chip_vdd)
-      let core_limiter_source = nplus(chip_vdd, chip_vdd)
+      let core_limiter_drain = nplus(d, lbody)
+      let core_limiter_source = nplus(chip_vdd, lbody)
       let core_mref_drain = nplus(x, s)
       let core_mref_source = nplus(s, s)
       let core_mrefdummy_drain = nplus(x, s)
@@ -245,7 +247,7 @@ foreach frequency 1.575e9 2.45e9
       let core_mcasdummy_drain = nplus(r, s)
       let core_mcasdummy_source = nplus(x, s)
       let core_m3_pwell = well(stack, chip_vdd)
-      let core_limiter_pwell = well(chip_vdd, chip_vdd)
+      let core_limiter_pwell = well(lbody, chip_vdd)
       let core_deep = well(s, chip_vdd)
       let bank_in_mupper_drain = nplus(in_drain, in_pwell)
       let bank_in_mupper_source = nplus(in_middle, in_pwell)
@@ -303,16 +305,10 @@ foreach frequency 1.575e9 2.45e9
       let ctrl_nenb_source = nplus(chip_vss, chip_vss)
       let ctrl_nwell = well(chip_vss, rail)
 
-      * The limiter's drain conducts into its p-well on vdd on the downswing of d, as it is
-      * meant to, so it is read on its own line and left out of the list below.
-      let limiter_forward = core_limiter_drain
-      echo "limiter_forward_{$run}_{$tag}_v = $&limiter_forward"
-      let limiter_overall = max(limiter_overall, limiter_forward)
-
       let junction = -10
       set junction_run_leader = none
       foreach name core_m1_drain core_m1_source core_m2_drain core_m2_source core_m3_drain
-      + core_m3_source core_limiter_source core_mref_drain core_mref_source
+      + core_m3_source core_limiter_drain core_limiter_source core_mref_drain core_mref_source
       + core_mrefdummy_drain core_mrefdummy_source core_mcas_drain core_mcas_source
       + core_mcasdummy_drain core_mcasdummy_source core_m3_pwell core_limiter_pwell core_deep
       + bank_in_mupper_drain bank_in_mupper_source bank_in_mlower_drain bank_in_mlower_source
@@ -365,10 +361,8 @@ end
 let worst_v = overall
 let body_worst_v = body_overall
 let junction_v = junction_overall
-let limiter_forward_v = limiter_overall
-print worst_v body_worst_v junction_v limiter_forward_v
+print worst_v body_worst_v junction_v
 echo "highest pair over the runs: $overall_leader"
 echo "most forward junction over the runs: $junction_leader"
-echo "left out of junction_v as meant to conduct: core_limiter_drain"
 .endc
 .end
