@@ -78,6 +78,9 @@ xrmiddle level middle vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpload en gate_load vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrpup vdd gate_load vss sky130_fd_pr__res_high_po w=0.35 l=176
 xrplower gate_load gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=200
+* The lower gate sits at 0.45 of gate_load, 0.85 V in GNSS mode and 0.08 V in BLE mode. At
+* VDD in GNSS mode it put 2.2 V between gate and drain, because lsw swings below 0 V there.
+xrplowerdown gate_lower vss vss sky130_fd_pr__res_high_po w=0.35 l=176
 * The upper pfet is wide because its drain is on the quiet middle. The lower one is narrower
 * because d sees its capacitance on lsw in GNSS mode. Together about 160 ohm at ss_cold, so
 * that lsw rises at most 0.18 V over its n-well in BLE mode under 0 dBm.

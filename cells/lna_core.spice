@@ -31,8 +31,10 @@ xcgate3 gate3 s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * thresholds to about 0.8 V and the drain junctions on d stay reversed by about 1.8 V. On
 * vdd the pair bent at the 0.6 V swing of two -30 dBm BLE tones, and the d junction
 * conducted into the well below vdd. The two share one row of fingers, alternately gated.
-xlimiter d d vdd lbody sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.975 pd=52.9 ps=58.2
-xlimiterdown vdd vdd d lbody sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.975 as=7.25 pd=58.2 ps=52.9
+* 100 um each, because at 50 um the raised threshold let d reach 1.51 V above vdd at ss_cold
+* and 1.89 V, where M3 and the follower passed 1.95 V once no junction clamped d.
+xlimiter d d vdd lbody sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xlimiterdown vdd vdd d lbody sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=15.95 as=14.5 pd=116.4 ps=105.8
 xrlimiter lbody s s sky130_fd_pr__res_high_po w=0.35 l=10
 
 * No fixed Cex from g to s: the drawn gate network and the bottom plates of Cdc already add
@@ -64,6 +66,6 @@ xcvcas icore s sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sets the BLE resonance of Ld with the off load bank, sized on the extracted netlists
 * because the drawn cascode and bank add their own capacitance on d
 * It returns to vdd beside Ld, because on s its current would move the source of M1.
-xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xctank d vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .ends lna_core

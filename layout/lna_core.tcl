@@ -4,7 +4,7 @@
 # capacitor sides in um, re-tuned after extraction
 # Cex is left out while its side is 0, because the drawn gate already brings more than it.
 set cex_side 0
-set ctank_side 9
+set ctank_side 7
 set cdc_side 20.5
 set cdc_columns 4
 set cdc_rows 1
@@ -312,7 +312,7 @@ proc m3_column {j} {expr {[m1_column $j] + 0.96}}
 set well_left -9.4
 set well_right 11.3
 set well_bottom 16.2
-set well_top 37.33
+set well_top 42.33
 set tap_right [expr {$well_right - 0.03}]
 set tap_top [expr {$well_top - 0.03}]
 set m3_rail_low 17.6
@@ -360,39 +360,42 @@ rect metal2 -7.47 $stack_low -7.12 [expr {$m3_y - 2.4}]
 # and run down to the d bus, even and outer columns are vdd and run up to the vdd bus. Even
 # fingers are gated from d below the row and odd fingers from vdd above it, so the row holds
 # both devices of the pair.
+# Its fingers are 10 um, twice those of M3, with the row's lower edge where a 5 um row had it,
+# so that only what lies above the row moves up.
 set limiter_x $m3_x
-set limiter_y 32.0
-place xlimiter sky130_fd_pr__nfet_01v8 $limiter_x $limiter_y w 5 l 0.15 nf 20 guard 1 viagr 100
+set limiter_y 34.5
+set limiter_pad [expr {$m2_pad + 2.5}]
+place xlimiter sky130_fd_pr__nfet_01v8 $limiter_x $limiter_y w 10 l 0.15 nf 20 guard 1 viagr 100
 proc limiter_finger {k} {expr {$::limiter_x - 4.56 + 0.48 * $k}}
 proc limiter_column {j} {expr {$::limiter_x - 4.8 + 0.48 * $j}}
-set vdd_low 36.6
-set vdd_high 37.6
+set vdd_low 41.6
+set vdd_high 42.6
 for {set j 0} {$j <= 20} {incr j} {
     set x [limiter_column $j]
     if {$j % 2 == 1} {
-        column_via $x [expr {$limiter_y - 1.2}] 1.15
+        column_via $x [expr {$limiter_y - 2.45}] 2.4
         rect metal2 [expr {$x - 0.13}] $d_low [expr {$x + 0.13}] [expr {$limiter_y + 0.05}]
     } else {
-        column_via $x [expr {$limiter_y + 1.2}] 1.15
+        column_via $x [expr {$limiter_y + 2.45}] 2.4
         rect metal2 [expr {$x - 0.13}] [expr {$limiter_y - 0.05}] [expr {$x + 0.13}] $vdd_high
     }
 }
 
 # limiter gates, to d on the rail below the row and to vdd on the rail above it
 set limiter_bottom_high 28.4
-set limiter_top_low 35.5
-set limiter_top_high 36.0
+set limiter_top_low 40.5
+set limiter_top_high 41.0
 rect metal1 -5.5 [expr {$d_low + 0.2}] 5.7 $limiter_bottom_high
 rect metal1 -5.5 $limiter_top_low 5.7 $limiter_top_high
 rect metal1 4.8 $limiter_top_low 5.2 [expr {$tap_top + 0.145}]
 rect via1 -4.0 [expr {$d_low + 0.3}] 5.5 [expr {$d_high - 0.1}]
 for {set k 0} {$k <= 18} {incr k 2} {
     set x [limiter_finger $k]
-    rect metal1 [expr {$x - 0.145}] $limiter_bottom_high [expr {$x + 0.145}] [expr {$limiter_y - $m2_pad + 0.05}]
+    rect metal1 [expr {$x - 0.145}] $limiter_bottom_high [expr {$x + 0.145}] [expr {$limiter_y - $limiter_pad + 0.05}]
 }
 for {set k 1} {$k <= 19} {incr k 2} {
     set x [limiter_finger $k]
-    rect metal1 [expr {$x - 0.145}] [expr {$limiter_y + $m2_pad - 0.05}] [expr {$x + 0.145}] $limiter_top_low
+    rect metal1 [expr {$x - 0.145}] [expr {$limiter_y + $limiter_pad - 0.05}] [expr {$x + 0.145}] $limiter_top_low
 }
 
 # d bus between the rows, over the n-well strip
@@ -464,7 +467,7 @@ rect metal3 -17.6 $bus_bottom -16.4 [expr {$cgate3_y - $cgate3_side / 2.0 + 0.5}
 # Rgate3 from vdd down to gate3, beside the deep n-well
 # Its top head sits on the vdd bus, and its bottom head drops to the gate3 line on m2.
 set rgate3_x -14.0
-set rgate3_y 35.0
+set rgate3_y 40.0
 place xrgate3 sky130_fd_pr__res_high_po_5p73 $rgate3_x $rgate3_y l 2.24 guard 1 viagb 100
 rect metal2 -16.5 $vdd_low -4.0 $vdd_high
 rect via1 [expr {$rgate3_x - 2.0}] [expr {$vdd_low + 0.2}] [expr {$rgate3_x + 2.0}] [expr {$vdd_high - 0.2}]
