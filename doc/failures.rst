@@ -419,3 +419,46 @@ Several tries were needed on the way:
   at VDD/3, and each swinging node has a hold resistor of its own.
 - The load MIM was first written on an inner net named d instead of the port, and d_load
   stopped on a singular matrix.
+
+Model intercept fitted to a single tone
+---------------------------------------
+
+The model's third-order coefficient was fitted to a single-tone power sweep, and in BLE mode
+it read 0.4 to 3 dB above two tones through the transistors, because the d limiter's
+conduction and capacitance bend at its idle point and the products rose 3.4 to 3.6 dB a dB.
+The stretch row was met on the model and missed at ss_hot on the transistors. The model bench
+now fits a3 from two tones 25 MHz apart at -35 dBm a tone through the transistors, scales it
+until two tones on the model read the same intercept within 0.01 dB, and runs two BLE tones at
+-30 dBm a tone to print how far the model is from the transistors there. A largest step of
+20 ps moved the BLE products by 2 dB against 10 ps (-9.09 against -10.10 dBm at -35 dBm a
+tone), so both two-tone decks keep 10 ps.
+
+d limiter off vdd
+-----------------
+
+The limiter was a 100 um diode-connected nfet from d to vdd in a p-well on vdd. Its d junction
+conducted into that well on every downswing at 0 dBm, and its threshold sat low enough to bend
+at the swing of two -30 dBm BLE tones. Moving the p-well off vdd lifts the threshold by body
+effect and reverses the d junction, but that junction had also clamped the downswing. With the
+p-well at s through 20 kohm and one device, the stress row read 2.03 V at ff_cold, and with the
+p-well on stack 2.02 V (schematic core). A second device gated from vdd now takes the downswing,
+so the limiter is an antiparallel pair in a p-well held at s through 9.3 kohm. On the gain step
+of that time, a 50 um pair held 1.926 V at ff_cold and read a BLE intercept 0.2 dB better than
+a 100 um pair (two_tone, ss_hot, schematic core).
+
+Once the gain step no longer forward biased its pfet on d, nothing but the limiter held d. With
+the 50 um pair d reached 1.51 V above vdd at ss_cold with 1.89 V, and M3 read 1.94 V, the
+follower 2.00 V and the gain step's lower pfet 2.31 V, with its drain junction at 0.34 V
+(stress, extracted core). A 150 um pair still left the lower pfet at 2.09 V, because its gate
+sat at VDD in GNSS mode while its drain followed d below 0 V (schematic trials at ss_cold).
+The pair is now 100 um a device, which holds d within 1.33 V of vdd there, and the lower pfet's
+gate sits at 0.45 of its drive (0.85 V in GNSS mode, 0.08 V in BLE mode). Holding the gate at
+0.45 VDD in both modes instead left the pfet too weak in BLE mode, and its drain rose 0.45 V
+over its n-well. The wider pair added about 120 fF on d and pulled the BLE centre to 2.33 GHz,
+so Ctank went back from 9 to 7 um. At 9 um Ctank had also broken the MIM spacing to Cgate3
+(capm.11) and was moved 1 um right.
+
+The review's figure of -5.1 dBm without the limiter was read with the tank detuned. Re-tuned,
+with no limiter at all, the BLE products still rise about 3.6 dB a dB and ss_hot reads
+-12.5 dBm at -30 dBm a tone (two_tone, schematic core), so the rest of the bend comes from the
+output stage.
