@@ -87,8 +87,8 @@ plots: layout iip3
 
 # large-signal runs on the whole LNA, recorded in doc/large_signal.rst
 # Compression at tt, and the stress bench at every corner with both tones in both modes from
-# -40 to +10 dBm. Compression writes its exit status beside its log, and the record lists a
-# run that printed no figure as failed.
+# -40 to +10 dBm, at the 1.89 V that the stress row sets. Compression writes its exit status
+# beside its log, and the record lists a run that printed no figure as failed.
 STRESS_POWERS := -40,-30,-20,-15,-10,-5,0,5,10
 LIMIT := 1.95
 JUNCTION_LIMIT := 0.3

@@ -38,12 +38,17 @@ capacitance and keeps the switches off under a large swing. A MIM from drain to 
 bootstraps the drain swing onto the gate.
 
 Under a strong tone the tank would swing d by volts around VDD. M3, whose gate follows vdd
-through 200 ohm, shares the swing with M2, and a 100 um diode-connected nfet from d to vdd
-holds d within about 1.1 V above vdd. The output follower's drain resistor drives the sink's
-gate in antiphase, so the sink pulls harder as the follower lets go, and the stage's output
-intercept is near +7 dBm at 1.5 mA. In BLE mode a switch opens to leave 180 ohm in series with
-the port and a pfet loads d with about 1.1 kohm, which together take about 13 dB off the BLE
-gain, so that the input intercept stays above -12 dBm. Both switches have bootstrapped gates.
+through 200 ohm, shares the swing with M2, and a limiter holds d within about 1.3 V of vdd.
+The limiter is an antiparallel pair of 100 um nfets from d to vdd, one gated from d and one
+from vdd, in a p-well held at s through 9.3 kohm. Body effect lifts its threshold to about
+0.8 V, so that it stays off over the swing of two -30 dBm tones, and its junctions on d stay
+reverse biased. The output follower's drain resistor drives the sink's gate in antiphase, so
+the sink pulls harder as the follower lets go, and the stage's output intercept is near +7 dBm
+at 1.5 mA. In BLE mode a switch opens to leave 175 ohm in series with the port, and two
+stacked pfets load d with about 1 kohm through a 0.33 pF MIM, which together take about 13 dB
+off the BLE gain, so that the input intercept stays above -12 dBm. The switch sits between
+two 8 pF MIMs at VDD/3, and the pfets' nodes idle at 0.45 VDD, so that no junction of the gain
+step is forward biased by the swing of d or of the port.
 band_ctrl runs from a rail of its own, held to vss above 250 MHz, so that its inverters do not
 see the bounce of vdd against vss.
 
@@ -64,7 +69,8 @@ Ports
      - The antenna side (filter or switch) through Lg. No DC may be applied.
    * - rfout
      - output
-     - RF, 50 ohm, AC coupled by 8 pF on chip, with 180 ohm in series in BLE mode
+     - RF, 50 ohm, AC coupled by two 8 pF MIMs in series on chip, with 175 ohm in series in
+       BLE mode
      - The next stage, a 50 ohm load.
    * - band
      - input

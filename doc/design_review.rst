@@ -6,8 +6,8 @@ were found and the plan was fixed for each. The landed schematic was then read a
 review in its turn, which found R8 to R14, and the changed plan was reviewed once more, which
 found R15 to R17. The model was reviewed on its own (R18 to R24), the extracted LNA as a
 whole (R25 to R32), and the plan for strong signals, modes, the current budget and the whole
-IP drawn (R33 to R37). The tables keep each finding with the run that now covers it and what
-that run printed.
+IP drawn (R33 to R37), and the strong-signal landing (R38 to R41). The tables keep each
+finding with the run that now covers it and what that run printed.
 
 Unless a row says otherwise, a figure comes from ``make review`` or ``signoff run
 signoff/lna.toml``, with lna_core, bank_in and bank_load simulated from their extracted
@@ -407,3 +407,73 @@ work on the modes.
      - The CPU of each bench at tt is in the README: bankls 164 s, main 166 s and startup 76 s
        against 336, 230 and 109 s before, stress 107 s at ff_cold. .ci/run in a fresh clone
        with an empty HOME: 828 s and 86 minutes of CPU on 8 cores.
+
+Review of the strong-signal landing
+-----------------------------------
+
+The landed strong-signal work was read with its netlists, and probes were run on copies:
+forward currents with sense sources in series with the bodies, the bias operating point at
+four corners, two tones at three levels and three corners, and stress at 1.89 V on the slow
+corners. The limiter and the gain step of R39 were changed together, because once the gain
+step no longer clamped d, the limiter alone had to hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 24 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R38
+     - The BLE intercept fell with the tone level and missed -12 dBm at ss_hot on the
+       transistors (-12.24 dBm at -35 dBm a tone), while the model's cubic, fitted to a
+       single tone, read 0.4 to 3 dB higher, so the stretch row was met on the model alone.
+     - high
+     - The model bench fits a3 at each corner from two tones through the transistors at
+       -35 dBm a tone, and prints the model against two tones at -30 dBm a tone. The limiter
+       is an antiparallel pair in a p-well held at s, whose threshold is lifted by body
+       effect so that it stays off over the swing of two -30 dBm tones.
+     - model at every corner: BLE IIP3 -9.71 (tt), -11.71 (ss_hot), -9.81 (ss_cold) and
+       -9.93 dBm (ff_cold), against -10.88, -12.24, -11.50 and -10.61 dBm through the
+       transistors before. At -30 dBm a tone the model reads 1.62, 1.47, 1.52 and 0.66 dB
+       above the transistors, because the products still rise 3.3 to 3.7 dB a dB; that row
+       is printed as a stretch row and stays in signoff/pending with five recorded
+       attempts. make iip3 records two tones through the transistors at every corner at
+       -40, -35 and -30 dBm a tone.
+   * - R39
+     - At 0 dBm the gain step's pfet drain on d was forward biased by about 1 V into its
+       n-well on vdd, the output switch's drain by 0.69 V into the substrate, and the
+       limiter's drain by 1.03 V into its p-well, and the stress bench read none of them.
+     - high
+     - The stress bench reads every drain-body and source-body junction of every MOSFET and
+       every well, and the junction row bounds them at 0.3 V with no exception. The output
+       switch sits between two MIMs at VDD/3, the BLE load reaches d through a MIM into two
+       stacked pfets whose nodes idle at 0.45 VDD, and the limiter's p-well is off vdd.
+     - stress: most forward junction 0.153 V at ff_cold and 0.194 V at ss_cold with 1.89 V
+       (the gain step's lower pfet drain in BLE mode), against 1.075 and 1.175 V before. The
+       planted fault buffer_switch_level (the switch level left out) reads 0.67 V and is
+       caught by the junction row.
+   * - R40
+     - The bias's core mirror was in triode at both slow corners, so the core ran 8 to 11 %
+       under its ratio where the GNSS noise margin is thinnest, and bias_op never reached
+       the operating point.
+     - medium
+     - xrshift from 10 to 7 um, the bias's pfet unit twice as wide for a lower Vdsat, and
+       xmcore trimmed so that the core current at tt did not rise. bias_op's forced copy
+       now ramps each output past its operating point.
+     - bias_op at every corner: the core mirror keeps 0.141 V over its Vdsat at ss_hot and
+       0.180 V at ss_cold, against -0.051 and -0.005 V before, and the buffer mirror at
+       least 0.69 V. core_op: M1 4.343 mA at ss_hot against 4.057 mA before, 4.665 mA at tt
+       against 4.676 mA, ratio error -2.34 to -0.28 % at the four corners, -2.14 and
+       -1.38 % at 1.71 and 1.89 V (tt). The GNSS noise figure at ss_hot fell from 4.605 to
+       4.563 dB.
+   * - R41
+     - The stress row ran at ff_cold only, but slow parts at 1.89 V read higher, because the
+       leading pairs are DC plus the bounce of the rails.
+     - low
+     - The stress and junction rows run at ff_cold and at ss_cold with 1.89 V, and make
+       large runs every corner at 1.89 V.
+     - stress: worst pair 1.902 V at ff_cold and 1.906 V at ss_cold with 1.89 V. The CPU of
+       the second corner is paid for by a shorter bankls (README).

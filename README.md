@@ -31,12 +31,15 @@ VDD/2, which sharpens turn-off and lowers the junction capacitance. A substrate 
 around each bank sits on its own ground (s for bank_in).
 
 Under a strong tone the tank would swing d by volts around VDD. M3, whose gate follows vdd,
-shares the swing with M2, and a 100 um diode-connected nfet from d to vdd holds d within
-about 1.1 V above vdd, so that no device passes 1.95 V at 0 dBm. In BLE mode en opens a
-switch that leaves 180 ohm in series with the output and loads d with about 1.1 kohm, which
-brings the BLE gain near 15 dB, so that the output stage's intercept sets an input intercept
-above -12 dBm. band_ctrl runs from its own rail, held to vss above 250 MHz, so its inverters
-do not see the bounce of vdd against vss.
+shares the swing with M2, and an antiparallel pair of 100 um nfets from d to vdd holds d
+within about 1.3 V of vdd, so that no device passes 1.95 V at 0 dBm. The pair sits in a
+p-well held at s, so that body effect lifts its threshold above the swing of two -30 dBm
+tones and its junctions on d stay reversed. In BLE mode en opens a switch that leaves 175 ohm
+in series with the output and loads d with about 1 kohm through a MIM and two stacked pfets,
+which brings the BLE gain near 14.5 dB, so that the output stage's intercept sets an input
+intercept above -12 dBm. Every node of that gain step that swings is held at a DC level of its
+own, so that no junction is forward biased under 0 dBm. band_ctrl runs from its own rail, held
+to vss above 250 MHz, so its inverters do not see the bounce of vdd against vss.
 
 ## Pins and package
 
@@ -118,12 +121,15 @@ tank for selectivity, the input impedance as a series RLC, an input-referred noi
 that gives the band's noise figure into 50 ohm, and the third-order coefficient of a
 memoryless cubic ahead of the gain. An instance parameter `band` picks the band. The model
 bench (`benches/model.tcl`, a command bench) fits it at each corner to S-parameters, `.noise`
-and a single-tone power sweep of the whole LNA, compiles it with OpenVAF, compares a -40 dBm
-tone through the model with one through the transistors, and runs two tones on the model
-for IIP3. `make iip3` and `make sweep` run longer records on the model and write
-`doc/iip3.rst` and `doc/sweep.rst`. The memoryless cubic does not follow the d limiter, so in
-BLE mode the model's IIP3 reads about 3 dB above two tones through the transistors, which
-stays open in `signoff/pending`.
+and two tones 25 MHz apart at -35 dBm a tone through the whole LNA, so that the model's
+intercept is that of the transistors at that level. It compiles the model with OpenVAF,
+compares the gain of the centre tone through the model with that through the transistors,
+and runs two BLE tones at -30 dBm a tone through both. The BLE products of the transistors
+rise about 3.6 dB a dB, so at -30 dBm a tone the model reads 0.7 to 1.6 dB above them, which
+the stretch row iip3_agreement_ble prints and `signoff/pending` keeps open. `make iip3` records
+two tones through the transistors at every corner at -40, -35 and -30 dBm a tone beside the
+model, and `make sweep` runs wideband sweeps on the model, into `doc/iip3.rst` and
+`doc/sweep.rst`.
 
 ## Layout
 
@@ -167,14 +173,15 @@ lna_core, bank_in and bank_load do. `signoff/lna.toml` ends SIGNOFF PASS with bo
 rows met, and the project's own open figures stay listed in `signoff/pending` under keys
 without a colon.
 
-Four planted faults, patches in tests/faults applied to a copy, show that the checks catch a
+Five planted faults, patches in tests/faults applied to a copy, show that the checks catch a
 designer's slip:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_injector_source | the bias start-up injector's source on vp instead of vn | the startup row, every corner |
 | band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which drops S21 at 1.575 GHz, and the model's gain with it, by about 8 dB at ss_hot and takes the GNSS noise figure there to 6.46 dB | the nf_gnss row, at ss_hot |
-| core_limiter_left_out | the d limiter left out of lna_core, schematic and layout alike, so M3 reaches 2.16 V and the follower 2.36 V at 0 dBm | the stress row, at ff_cold |
+| core_limiter_left_out | the d limiter pair left out of lna_core, schematic and layout alike | the stress row |
+| buffer_switch_level | the resistor that holds the gain-step switch at VDD/3 left out, so the switch sits at 0 V and its drain swings below vss in BLE mode | the junction row |
 | source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
 
 The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
