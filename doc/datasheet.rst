@@ -210,105 +210,117 @@ package, unless it says model.
      - Unit
      - Source
    * - S21 at 1.575 GHz, GNSS mode
-     - 19.46
-     - 23.76
-     - 25.85
+     - 19.89
+     - 23.89
+     - 25.72
      - dB
      - signoff run, sp
    * - S21 at 2.45 GHz, BLE mode
-     - 13.18
-     - 14.44
-     - 15.99
+     - 13.47
+     - 14.36
+     - 15.58
      - dB
      - signoff run, sp
    * - Noise figure at 1.575 GHz, GNSS mode
-     - 2.21
-     - 3.18
-     - 4.61
+     - 2.26
+     - 3.23
+     - 4.56
      - dB
      - signoff run, noise
    * - Noise figure at 2.45 GHz, BLE mode
-     - 2.16
-     - 2.80
-     - 3.66
+     - 2.21
+     - 2.86
+     - 3.65
      - dB
      - signoff run, noise
    * - Worst S11, 1.565 to 1.585 GHz, GNSS mode
-     - -11.93
-     - -11.93
-     - -11.11
+     - -11.51
+     - -11.51
+     - -10.81
      - dB
      - signoff run, sp
    * - Worst S11, 2.400 to 2.480 GHz, BLE mode
-     - -24.71
-     - -17.49
-     - -14.27
+     - -23.58
+     - -17.93
+     - -14.61
+     - dB
+     - signoff run, sp
+   * - Worst S22, 1.565 to 1.585 GHz, GNSS mode
+     - -15.55
+     - -9.53
+     - -4.68
+     - dB
+     - signoff run, sp
+   * - Worst S22, 2.400 to 2.480 GHz, BLE mode
+     - -6.57
+     - -5.42
+     - -4.61
      - dB
      - signoff run, sp
    * - Rejection of 2.45 GHz in GNSS mode
-     - 20.02
-     - 22.76
-     - 22.82
+     - 19.64
+     - 22.75
+     - 22.78
      - dB
      - signoff run, sp
    * - Rejection of 1.575 GHz in BLE mode
-     - 8.75
-     - 9.90
-     - 10.63
+     - 8.69
+     - 9.84
+     - 10.79
      - dB
      - signoff run, sp
    * - Gain of a -40 dBm tone from a supply ramp, worse band
-     - 13.11
-     - 14.42
-     - 15.97
+     - 13.44
+     - 14.35
+     - 15.58
      - dB
      - signoff run, main
    * - Least Rollett K of the core, 0.1 to 10 GHz, GNSS mode
-     - 2.51
-     - 4.60
-     - 6.74
+     - 1.97
+     - 4.12
+     - 6.71
      - 
      - signoff run, stab
    * - Least Rollett K of the core, 0.1 to 10 GHz, BLE mode
-     - 2.00
-     - 2.59
-     - 2.64
+     - 2.10
+     - 2.54
+     - 2.54
      - 
      - signoff run, stab
    * - Supply current, GNSS mode
-     - 5.51
-     - 6.29
-     - 7.44
+     - 5.84
+     - 6.32
+     - 7.38
      - mA
      - make datasheet, power
    * - Supply current, BLE mode
-     - 5.56
-     - 6.35
-     - 7.50
+     - 5.88
+     - 6.37
+     - 7.44
      - mA
      - make datasheet, power
    * - Supply power, worse mode
-     - 9.50
-     - 11.42
-     - 14.18
+     - 10.06
+     - 11.47
+     - 14.07
      - mW
      - make datasheet, power
    * - Least core current after three supply ramps
-     - 4.14
-     - 4.77
-     - 5.47
+     - 4.43
+     - 4.76
+     - 5.36
      - mA
      - signoff run, startup
    * - Start-up time from a 100 ns supply ramp, worse mode
-     - 1.34
-     - 1.65
-     - 1.98
+     - 1.53
+     - 1.87
+     - 2.25
      - us
      - make datasheet, timing
    * - Band-change time, worse direction
      - 0.96
-     - 1.33
-     - 1.61
+     - 1.32
+     - 1.59
      - us
      - make datasheet, timing
    * - Input 1 dB compression, GNSS mode
@@ -323,23 +335,29 @@ package, unless it says model.
      - 
      - dBm
      - make large, compression (tt only)
-   * - Two-tone IIP3, GNSS mode
-     - -15.11
-     - -14.94
-     - -12.36
+   * - Two-tone IIP3 at -35 dBm a tone, GNSS mode
+     - -16.41
+     - -15.63
+     - -12.51
      - dBm
-     - model, make iip3
-   * - Two-tone IIP3, BLE mode
-     - -9.56
-     - -7.80
-     - -7.80
+     - signoff run, model (two tones through the transistors)
+   * - Two-tone IIP3 at -35 dBm a tone, BLE mode
+     - -11.71
+     - -9.71
+     - -9.71
      - dBm
-     - model, make iip3
+     - signoff run, model (two tones through the transistors)
+   * - Two-tone IIP3 at -30 dBm a tone, BLE mode
+     - -13.31
+     - -11.41
+     - -10.69
+     - dBm
+     - signoff run, model (two tones through the transistors)
 
-The supply power at 1.8 V, 27 C and typical process is 11.42 mW against the 15 mW of the
-specification, and it rises to 14.18 mW at ff_cold, where the constant-gm bias runs its
-highest current at 1.89 V. The buffer draws 1.47 mA at tt and 1.92 mA at ff_cold. Over 20
-fixed-seed mismatch samples at tt, S21 is at least 23.15 dB (GNSS) and 14.07 dB
+The supply power at 1.8 V, 27 C and typical process is 11.47 mW against the 15 mW of the
+specification, and it rises to 14.07 mW at ff_cold, where the constant-gm bias runs its
+highest current at 1.89 V. The buffer's sink mirrors ibuf (51 uA at tt, bias_op) at 1:26.
+Over 20 fixed-seed mismatch samples at tt, S21 is at least 23.17 dB (GNSS) and 13.83 dB
 (BLE) (signoff run, sp). Rollett K is the least over pin inductances of 0 to 1500 pH on vdd,
 vss and rfout.
 
@@ -359,18 +377,21 @@ drain drives the sink's gate through a 1 pF MIM, so the sink pulls harder as the
 go, and the stage delivers about +7 dBm of output intercept at the same 1.5 mA where the
 class-A follower gave -0.2 dBm. The BLE gain step then puts the BLE gain near 15 dB at tt.
 
-Two tones 25 MHz apart through the extracted LNA at tt (two_tone) give an IIP3 of -15.07 dBm
-(GNSS) at -40 dBm a tone, and -10.88 dBm (BLE) at -35 dBm a tone. The GNSS products rise with
-a slope of 2.99 and agree with the model's -14.94 dBm (make iip3). The BLE products rise 3.6 dB
-for each dB, because the d limiter starts to conduct on the peaks, so the BLE intercept falls
-with level (-12.42 dBm at -30 dBm a tone), and the model's memoryless cubic reads -7.80 dBm,
-3 dB above the transistors at -35 dBm a tone. The IIP3 stretch row of the specification, on
-the model, is met at every corner (-9.56 dBm at worst, ss_hot). The agreement between model
-and transistors in BLE mode stays open in signoff/pending, with the attempts made.
+Two tones 25 MHz apart at each centre through the extracted LNA give the intercepts in the
+table above (the model bench's transistor runs at every corner). In BLE mode they read -9.71
+to -11.71 dBm at -35 dBm a tone and -10.69 to -13.31 dBm at -30 dBm a tone, so the IIP3
+stretch row of the specification, read on the model fitted at -35 dBm a tone, is met at every
+corner (-11.71 dBm at worst, ss_hot). The BLE products rise 3.3 to 3.7 dB for each dB, and the
+intercept falls by about 1.6 dB from -35 to -30 dBm a tone at tt. With no limiter at all the
+products rise about as fast (two_tone, schematic core, tank re-tuned), so the bend comes from
+the output stage rather than the limiter. ``make iip3`` records two tones through the
+transistors at every corner at -40, -35 and -30 dBm a tone, with the products' slope, beside
+the model (doc/iip3.rst).
 
 The input 1 dB compression point of the extracted LNA at tt (``make large``, compression) is
--25.3 dBm in GNSS mode and -22.5 dBm in BLE mode. The model's compression points in the table
-above come from its cubic and are optimistic in BLE mode for the same reason.
+IP1DB_G dBm in GNSS mode and IP1DB_B dBm in BLE mode. The model's cubic carries the intercept at
+-35 dBm a tone, and its own compression is optimistic, so compression is taken from the
+transistors only.
 
 .. image:: plots/two_tone_gnss.png
 .. image:: plots/two_tone_ble.png
@@ -399,14 +420,20 @@ matched 50 ohm source.
 
 The model bench (``benches/model.tcl``) fits the parameters at each corner to the
 transistors: R, L and C to S11 at the centre and the band edges, the tank's centre and Q to
-S21 beyond the input network, the noise figure to ``.noise`` and a3 to single-tone sweeps from
--39 to -30 dBm (GNSS) and -36 to -27 dBm (BLE). It then compares a -40 dBm tone through the
-model with one through the extracted LNA. The model's gain agrees within 0.008 dB at both
-centres and every corner (model bench at the four corners), against the 1 dB of the
-specification. Note that this is close to
-agreement by construction, since the model takes its gain from the same transistors at the
-same centre. The comparison shows that the small-signal S21 and the fitted a3 together
-predict a real tone.
+S21 beyond the input network, the noise figure to ``.noise`` and a3 to two tones 25 MHz apart
+at -35 dBm a tone at each centre, scaled until two tones on the model read the transistors'
+intercept within 0.01 dB. It then compares the gain of the centre tone through the model with
+that through the extracted LNA. The model's gain agrees within 0.082 dB at both centres and
+every corner (signoff run, model), against the 1 dB of the specification. Note that this is
+close to agreement by construction, since the model takes its gain from the same transistors
+at the same centre.
+
+The model's intercept is that of the transistors at -35 dBm a tone. The BLE products of the
+transistors rise 3.3 to 3.7 dB a dB, so with two tones at -30 dBm a tone the model reads
+1.62 dB (tt), 1.47 dB (ss_hot), 1.52 dB (ss_cold) and 0.66 dB (ff_cold) above them (signoff
+run, model), against the 1 dB aimed for. That figure is printed as a stretch row and stays
+open in signoff/pending. The model's cubic also sets its compression, which is therefore
+optimistic, so the compression points in this datasheet come from the transistors.
 
 The fitted card at tt (signoff run, model) is:
 
@@ -418,20 +445,20 @@ The fitted card at tt (signoff run, model) is:
      - GNSS
      - BLE
    * - Gain at the centre
-     - 23.76 dB, 72.1 degrees
-     - 14.44 dB, 51.6 degrees
+     - 23.89 dB, 82.3 degrees
+     - 14.36 dB, 57.7 degrees
    * - Tank centre and Q
-     - 1.575 GHz, 6.29
-     - 2.47 GHz, 4.36
+     - 1.58 GHz, 6.45
+     - 2.495 GHz, 4.27
    * - Input R, L and C
-     - 33.0 ohm, 7.73 nH, 1.146 pF
-     - 61.5 ohm, 5.57 nH, 0.725 pF
+     - 32.0 ohm, 8.22 nH, 1.086 pF
+     - 61.2 ohm, 5.43 nH, 0.747 pF
    * - Noise figure
-     - 3.18 dB
-     - 2.80 dB
+     - 3.23 dB
+     - 2.86 dB
    * - a3 at the gate
-     - -95.0 per V2
-     - -31.9 per V2
+     - -99.2 per V2
+     - -52.9 per V2
 
 The model holds each band near its centre. Its rejection of the other band is 21.00 dB in
 GNSS mode and 10.53 dB in BLE mode at tt (``make sweep``), against 22.76 and 9.90 dB on the
@@ -439,8 +466,8 @@ transistors (signoff run, sp), because one tank cannot follow both skirts of eac
 At 100 MHz it reads -16.6 dB (GNSS) and -24.3 dB (BLE) against -21.0 and -23.1 dB on the
 transistors, and at 10 GHz -39.2 and -32.0 dB against -24.6 and -21.7 dB (curves at tt), so
 it is optimistic above the bands. Its S11 follows one series RLC and can be off at the BLE
-band edges, its noise figure holds at the centres only, and its cubic does not follow the
-d limiter (see above). Use the transistor benches for blockers far from the bands, for
+band edges, its noise figure holds at the centres only, and its cubic holds the intercept
+at -35 dBm a tone only (see above). Use the transistor benches for blockers far from the bands, for
 strong signals and for stability.
 
 Layout
@@ -457,9 +484,10 @@ scripts (``make layout``), and every figure above simulates their extracted netl
      - Area
      - Contents
    * - lna_core
-     - 8826 um2
-     - M1 in a 7 by 32 array with dummies, M2 and M3 above it, M3 and the limiter in one deep
-       n-well, Cdc as four 20.5 um MIM units
+     - 9345 um2
+     - M1 in a 7 by 32 array with dummies, M2 and M3 above it, M3 and the limiter pair in one
+       deep n-well, the pair as one row of alternately gated fingers in its own p-well, Cdc as
+       four 20.5 um MIM units
    * - bank_in
      - 6678 um2
      - the stack and its MIMs symmetric about one axis, in a substrate tap ring on s

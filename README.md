@@ -60,41 +60,43 @@ of `top/package.spice`, which puts 1 nH and 0.1 ohm on each of vdd, vss and rfou
 
 ## Results
 
-The binding figures come from `signoff sim signoff/lna.toml` on the benches of the
-configuration at the corners of `signoff/lna.limits.toml`, the same runs that `signoff run`
-makes. lna_core, bank_in and bank_load are simulated from their extracted layouts. The bias,
-the buffer and band_ctrl are not drawn and stay schematic, which is why signoff's table marks
-the rows "met on the schematic". The worst column is over tt, ss_hot, ss_cold and ff_cold.
+The figures come from `signoff run signoff/lna.toml` on the benches of the configuration at
+the corners of `signoff/lna.limits.toml`. lna_core, bank_in and bank_load are simulated from
+their extracted layouts. The bias, the buffer and band_ctrl are not drawn and stay schematic,
+which is why signoff's table marks the rows "met on the schematic". The worst column is over
+tt, ss_hot, ss_cold and ff_cold.
 
 | Figure | Bench | GNSS at tt | BLE at tt | Worst (corner) | Limit |
 |---|---|---|---|---|---|
-| S21 at the band centre | sp | 23.8 dB | 14.4 dB | 13.2 dB (ss_hot, BLE) | at least 11 dB |
-| Noise figure at the band centre | noise | 3.18 dB | 2.80 dB | 4.61 dB (ss_hot, GNSS) | at most 5.0 dB |
-| Worst S11 across the band | sp | -11.9 dB | -17.5 dB | -11.1 dB (ss_cold, GNSS) | at most -7 dB |
-| Rejection of the other band | sp | 22.8 dB | 9.9 dB | 8.75 dB (ff_cold, BLE) | at least 6 dB |
+| S21 at the band centre | sp | 23.9 dB | 14.4 dB | 13.5 dB (ss_hot, BLE) | at least 11 dB |
+| Noise figure at the band centre | noise | 3.23 dB | 2.86 dB | 4.56 dB (ss_hot, GNSS) | at most 5.0 dB |
+| Worst S11 across the band | sp | -11.5 dB | -17.9 dB | -10.8 dB (ff_cold, GNSS) | at most -7 dB |
+| Rejection of the other band | sp | 22.7 dB | 9.8 dB | 8.69 dB (ff_cold, BLE) | at least 6 dB |
 | Bank on-to-off ratio at 2.45 GHz | bank | 7.26 (input) | 5.82 (load) | 5.10 (ss_cold, load) | at least 4 |
-| Supply power, worse mode | power | 11.4 mW | | | at most 15 mW |
-| Whole circuit, -40 dBm tone, worse band | main | 14.4 dB | | 13.1 dB (ss_hot) | at least 11 dB |
-| Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 4.60 | 2.59 | 2.00 (ss_cold, BLE) | above 1 |
-| Least core current after three supply ramps | startup | 4.77 mA | | 4.14 mA (ss_hot) | at least 1.25 mA |
-| S21 over 20 mismatch samples (tt) | sp | 23.15 dB least | 14.07 dB least | | at least 11 dB |
-| Model against the transistors, -40 dBm tone | model | 0.001 dB | 0.004 dB | 0.008 dB (ss_cold, BLE) | at most 1 dB |
-| Two-tone IIP3 of the model (stretch at 2.45 GHz) | model | -15.1 dBm | -7.9 dBm | -9.7 dBm (ss_hot, BLE) | at least -12 dBm |
-| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 0.48 % | 0.86 % (ff_cold) | at most 10 % |
-| Worst pair voltage of any MOSFET, 0 dBm at each centre (project row) | stress | | | 1.93 V (ff_cold, GNSS) | at most 1.95 V |
+| Supply power, worse mode | power | 11.5 mW | | | at most 15 mW |
+| Whole circuit, -40 dBm tone, worse band | main | 14.3 dB | | 13.4 dB (ss_hot) | at least 11 dB |
+| Least Rollett K of the core, 0.1 to 10 GHz, pins 0 to 1500 pH | stab | 4.12 | 2.54 | 1.97 (ff_cold, GNSS) | above 1 |
+| Least core current after three supply ramps | startup | 4.76 mA | | 4.43 mA (ss_hot) | at least 1.25 mA |
+| S21 over 20 mismatch samples (tt) | sp | 23.17 dB least | 13.83 dB least | | at least 11 dB |
+| Model against the transistors, centre tone at -35 dBm | model | 0.072 dB | 0.034 dB | 0.082 dB (ff_cold, GNSS) | at most 1 dB |
+| Two-tone IIP3 of the model (stretch at 2.45 GHz) | model | -15.6 dBm | -9.7 dBm | -11.7 dBm (ss_hot, BLE) | at least -12 dBm |
+| Off-state input-bank shift at 0 dBm (stretch) | bankls | | 0.67 % | 0.67 % (tt) | at most 10 % |
+| Worst pair voltage of any MOSFET, 0 dBm at each centre (project row) | stress | | | 1.906 V (ss_cold at 1.89 V) | at most 1.95 V |
+| Most forward junction of any MOSFET or well, 0 dBm at each centre (project row) | stress | | | 0.194 V (ss_cold at 1.89 V) | at most 0.3 V |
+| Model IIP3 less two tones through the transistors at -30 dBm a tone (project stretch row) | model | | 1.62 dB | 1.62 dB (tt) | at most 1 dB |
 
-Both stretch rows are met. The stress row is the project's own, unlocked in
-`signoff/lna.toml`, and runs at ff_cold, where the supply and gain are highest, with 1.5 nH
-on each pin. `make large` runs it at every corner in both band modes with both tones from
--40 to +10 dBm: every pair holds 1.95 V up to 0 dBm at a band centre in its own mode at
-every corner, and a 1.575 GHz tone in BLE mode takes M3 to 1.952 V at 0 dBm at ss_cold.
+Both stretch rows of the specification are met. The model takes its third-order coefficient
+at each corner from two tones through the transistors at -35 dBm a tone, so its intercept is
+the transistors' at that level. The BLE products rise about 3.6 dB a dB, so at -30 dBm a tone
+the transistors read 1.5 to 1.6 dB under the model at three corners, which the project's own
+stretch row prints and `signoff/pending` keeps open with the attempts made.
 
-Two tones through the transistors at tt (two_tone) read an IIP3 of -15.1 dBm in GNSS mode,
-as the model does, and -10.9 dBm in BLE mode at -35 dBm a tone, 3 dB under the model,
-because the d limiter starts to conduct on the peaks and no memoryless cubic follows it. That
-gap, the BLE input 1 dB compression point of -22.5 dBm at tt (make large) against the
--22 dBm aimed for, and a GNSS noise figure of 4.605 dB at ss_hot against the 4.6 dB aimed for
-stay open in `signoff/pending` with the attempts made.
+The stress and junction rows are the project's own, unlocked in `signoff/lna.toml`, with
+1.5 nH on each pin. They run at ff_cold, where the supply and gain are highest, and at
+ss_cold with the supply at 1.89 V, because slow parts at the highest supply read the highest
+pairs, which are DC plus the bounce of the rails. No junction is exempt. `make large` runs the
+stress bench at every corner at 1.89 V, in both band modes with both tones from -40 to
++10 dBm (doc/large_signal.rst).
 
 The hand-estimated gate resistance of M1 and the strap resistance of the banks are in no
 simulation. Added to copies of the cells, they took the GNSS noise figure at ss_hot up by
@@ -102,11 +104,11 @@ simulation. Added to copies of the cells, they took the GNSS noise figure at ss_
 from the drawn shapes is higher (R28 in the design review), which later work on the current
 budget takes up.
 
-The core runs 4.8 mA at tt, not the 2.5 mA of the specification's current budget, because
-with the package and the split grounds the GNSS noise figure at ss_hot read 5.06 dB at
-2.5 mA. The bias delivers 113 uA into the replica, the replica runs at 1:42, and the output
-stage draws 1.47 mA. Supply power stays under its limit at 11.4 mW, and the budget stays
-open in `signoff/pending`.
+The core runs 4.67 mA at tt (core_op), not the 2.5 mA of the specification's current budget,
+because with the package and the split grounds the GNSS noise figure at ss_hot read 5.06 dB at
+2.5 mA. The bias delivers 113 uA into the replica at tt and keeps its core mirror at least
+0.14 V over its Vdsat at every corner (bias_op), and the replica runs at 1:42. Supply power
+stays under its limit at 11.5 mW, and the budget stays open in `signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure over the four corners with its plots,
 the ratings and what no simulation holds. The open items are listed in `signoff/pending`.
@@ -140,7 +142,7 @@ signoff/ that checks DRC and LVS, extracts it and holds one figure of that block
 
 | Block | Area | Drawn as |
 |---|---|---|
-| lna_core | 8826 um2 | M1 as 210 fingers of 1.15 um in a 7 by 32 array with dummies, Mref beside its middle row, M2 and M3 above it, M3 and the limiter in one deep n-well, Cdc as four 20.5 um MIM units |
+| lna_core | 9345 um2 | M1 as 210 fingers of 1.15 um in a 7 by 32 array with dummies, Mref beside its middle row, M2 and M3 above it, M3 and the limiter pair in one deep n-well, the pair as one row of 20 alternately gated 10 um fingers in its own p-well, Cdc as four 20.5 um MIM units |
 | bank_in | 6678 um2 | the stack and its MIMs symmetric about one axis, both switches in one deep n-well, a substrate tap ring on s |
 | bank_load | 8441 um2 | as bank_in, with two MIM units a side and its tap ring on vss |
 
