@@ -181,9 +181,9 @@ designer's slip:
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_injector_source | the bias start-up injector's source on vp instead of vn | the startup row, every corner |
-| band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which drops S21 at 1.575 GHz, and the model's gain with it, by about 8 dB at ss_hot and takes the GNSS noise figure there to 6.46 dB | the nf_gnss row, at ss_hot |
-| core_limiter_left_out | the d limiter pair left out of lna_core, schematic and layout alike | the stress row |
-| buffer_switch_level | the resistor that holds the gain-step switch at VDD/3 left out, so the switch sits at 0 V and its drain swings below vss in BLE mode | the junction row |
+| band_ctrl_enb_input | the inverter that makes enb takes band instead of en, which drops S21 at 1.575 GHz, and the model's gain with it, by about 8 dB at ss_hot and takes the GNSS noise figure there to 6.40 dB | the nf_gnss row, at ss_hot |
+| core_limiter_left_out | the d limiter pair left out of lna_core, schematic and layout alike, so M3 reaches 2.52 V and the follower 2.88 V at 0 dBm at ff_cold | the stress row |
+| buffer_switch_level | the resistor that holds the gain-step switch at VDD/3 left out, so the switch sits at 0 V and its drain junction is forward biased by 0.68 V at ff_cold | the junction row |
 | source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
 
 The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
