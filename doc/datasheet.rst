@@ -138,29 +138,33 @@ Absolute maximum ratings
      - 
    * - Available input power at either centre in its own mode
      - 0 dBm
-     - every pair holds 1.95 V at every corner; M1's gate passes it at +5 dBm
+     - every pair holds 1.95 V and every junction 0.3 V at every corner; M1's gate passes
+       1.95 V at +5 dBm
    * - Available input power at 1.575 GHz in BLE mode
-     - -5 dBm
-     - M3 reaches 1.952 V at 0 dBm at ss_cold
+     - -10 dBm
+     - M3 reaches 1.99 V at -5 dBm and 2.07 V at 0 dBm at ss_cold
    * - Available input power at 2.45 GHz in GNSS mode
      - +5 dBm
      - every pair holds 1.95 V at every corner up to +5 dBm
 
 The input ratings come from ``make large`` (stress, extracted core and banks, 1.5 nH on each
-pin), which drives a tone at each band centre in each band mode from -40 to +10 dBm at every
-corner and reads the peak voltage across every terminal pair of every MOSFET in the six
-blocks. The record of the large-signal runs gives the worst pair by input power. A rating is
-the highest swept power at which every pair holds 1.95 V at that power and every lower one,
-at every corner. With 0 dBm at a centre in its own mode the worst pair reads 1.93 V (the
-output's gain-step switch, ff_cold), and band_ctrl's devices 1.91 V. The same figure at
-ff_cold for 0 dBm in each band's own mode is the project's stress row in CI.
+pin, 1.89 V at every corner), which drives a tone at each band centre in each band mode from
+-40 to +10 dBm and reads the peak voltage across every terminal pair of every MOSFET in the
+six blocks, and the forward bias of every drain-body and source-body junction and of every
+well. The record of the large-signal runs gives the worst pair and the most forward junction
+by input power. A rating is the highest swept power at which every pair holds 1.95 V and
+every junction stays within 0.3 V of forward bias, at that power and every lower one, at
+every corner. With 0 dBm at a centre in its own mode the worst pair reads 1.912 V (ss_hot),
+and the leading devices are band_ctrl's inverters and bank_load's lower switch, whose pairs
+are DC plus the bounce of the rails. The project's stress and junction rows in CI take the
+same figures at ss_hot and ss_cold.
 
-The ratings hold gate to source, gate to drain and drain to source within 1.95 V. The source
-to body junction of every device whose body is not its source stays reverse biased within
-1.61 V at 0 dBm. M2's drain to body junction reaches 1.93 V at 0 dBm (a 1.575 GHz tone in BLE
-mode), and the limiter's drain junction to its p-well on vdd is forward biased by up to
-1.03 V on the downswing of d, where it conducts as a diode. The stress runs print these
-figures beside the pairs (body, drain_body_m2 and limiter_forward in their logs).
+No junction is forward biased by more than 0.22 V up to +10 dBm at any corner, and none by
+more than 0.194 V at 0 dBm (the gain step's lower pfet drain in BLE mode, ss_cold), so no
+junction conducts. The limiter pair sits in a p-well held at s, so its junctions on d and vdd
+stay reverse biased, and every node of the BLE gain step that swings is held at a DC level of
+its own. The source to body junction of every device whose body is not its source stays
+reverse biased within 1.61 V at 0 dBm.
 
 Operating conditions
 --------------------

@@ -451,10 +451,10 @@ step no longer clamped d, the limiter alone had to hold it.
        every well, and the junction row bounds them at 0.3 V with no exception. The output
        switch sits between two MIMs at VDD/3, the BLE load reaches d through a MIM into two
        stacked pfets whose nodes idle at 0.45 VDD, and the limiter's p-well is off vdd.
-     - stress: most forward junction 0.153 V at ff_cold and 0.194 V at ss_cold with 1.89 V
-       (the gain step's lower pfet drain in BLE mode), against 1.075 and 1.175 V before. The
-       planted fault buffer_switch_level (the switch level left out) reads 0.67 V and is
-       caught by the junction row.
+     - stress: most forward junction 0.194 V at ss_cold with 1.89 V (the gain step's lower
+       pfet drain in BLE mode), against 1.175 V before, and at most 0.160 V at the other
+       corners (make large). The planted fault buffer_switch_level (the switch level left
+       out) reads 0.68 V and is caught by the junction row.
    * - R40
      - The bias's core mirror was in triode at both slow corners, so the core ran 8 to 11 %
        under its ratio where the GNSS noise margin is thinnest, and bias_op never reached
@@ -473,7 +473,9 @@ step no longer clamped d, the limiter alone had to hold it.
      - The stress row ran at ff_cold only, but slow parts at 1.89 V read higher, because the
        leading pairs are DC plus the bounce of the rails.
      - low
-     - The stress and junction rows run at ff_cold and at ss_cold with 1.89 V, and make
-       large runs every corner at 1.89 V.
-     - stress: worst pair 1.902 V at ff_cold and 1.906 V at ss_cold with 1.89 V. The CPU of
+     - The stress and junction rows run at ss_hot and ss_cold with 1.89 V, where make large
+       reads the highest pair and the most forward junction, and make large runs every
+       corner at 1.89 V.
+     - make large at 0 dBm and 1.89 V: worst pair 1.912 V (ss_hot), 1.907 V (tt), 1.906 V
+       (ss_cold) and 1.902 V (ff_cold), most forward junction 0.194 V at ss_cold. The CPU of
        the second corner is paid for by a shorter bankls (README).

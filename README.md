@@ -81,7 +81,7 @@ tt, ss_hot, ss_cold and ff_cold.
 | Model against the transistors, centre tone at -35 dBm | model | 0.072 dB | 0.034 dB | 0.082 dB (ff_cold, GNSS) | at most 1 dB |
 | Two-tone IIP3 of the model (stretch at 2.45 GHz) | model | -15.6 dBm | -9.7 dBm | -11.7 dBm (ss_hot, BLE) | at least -12 dBm |
 | Off-state input-bank shift at 0 dBm (stretch) | bankls | | 0.67 % | 0.67 % (tt) | at most 10 % |
-| Worst pair voltage of any MOSFET, 0 dBm at each centre (project row) | stress | | | 1.906 V (ss_cold at 1.89 V) | at most 1.95 V |
+| Worst pair voltage of any MOSFET, 0 dBm at each centre (project row) | stress | | | 1.912 V (ss_hot at 1.89 V) | at most 1.95 V |
 | Most forward junction of any MOSFET or well, 0 dBm at each centre (project row) | stress | | | 0.194 V (ss_cold at 1.89 V) | at most 0.3 V |
 | Model IIP3 less two tones through the transistors at -30 dBm a tone (project stretch row) | model | | 1.62 dB | 1.62 dB (tt) | at most 1 dB |
 
@@ -92,11 +92,13 @@ the transistors read 1.5 to 1.6 dB under the model at three corners, which the p
 stretch row prints and `signoff/pending` keeps open with the attempts made.
 
 The stress and junction rows are the project's own, unlocked in `signoff/lna.toml`, with
-1.5 nH on each pin. They run at ff_cold, where the supply and gain are highest, and at
-ss_cold with the supply at 1.89 V, because slow parts at the highest supply read the highest
-pairs, which are DC plus the bounce of the rails. No junction is exempt. `make large` runs the
-stress bench at every corner at 1.89 V, in both band modes with both tones from -40 to
-+10 dBm (doc/large_signal.rst).
+1.5 nH on each pin. They run at ss_hot and ss_cold with the supply at 1.89 V, because the
+leading pairs are DC plus the bounce of the rails, so slow parts at the highest supply read
+highest. No junction is exempt. `make large` runs the stress bench at every corner at 1.89 V,
+in both band modes with both tones from -40 to +10 dBm (doc/large_signal.rst). Every pair
+and junction holds up to 0 dBm at a band centre in its own mode at every corner, and a
+1.575 GHz tone in BLE mode takes M3 to 1.99 V at -5 dBm at ss_cold, so that case is rated
+-10 dBm.
 
 The hand-estimated gate resistance of M1 and the strap resistance of the banks are in no
 simulation. Added to copies of the cells, they took the GNSS noise figure at ss_hot up by
