@@ -404,8 +404,9 @@ Frequency response
 ~~~~~~~~~~~~~~~~~~
 
 S21, S11 and the noise figure of the extracted LNA at the four corners, from the curves bench
-(``make plots``). The GNSS tuning moves from 1.505 GHz at ss_hot to 1.67 GHz at ff_cold with
-the MIM corner, and the match and gain hold over each band at every corner.
+(``make plots``). The GNSS gain peak moves from 1.505 GHz at ss_hot to 1.65 GHz at ss_cold
+with the MIM corner (signoff run, sp), and the match and gain hold over each band at every
+corner.
 
 .. image:: plots/s21.png
 .. image:: plots/s11.png
@@ -464,15 +465,15 @@ The fitted card at tt (signoff run, model) is:
      - -99.2 per V2
      - -52.9 per V2
 
-The model holds each band near its centre. Its rejection of the other band is 21.00 dB in
-GNSS mode and 10.53 dB in BLE mode at tt (``make sweep``), against 22.76 and 9.90 dB on the
+The model holds each band near its centre. Its rejection of the other band is 21.40 dB in
+GNSS mode and 10.37 dB in BLE mode at tt (``make sweep``), against 22.75 and 9.84 dB on the
 transistors (signoff run, sp), because one tank cannot follow both skirts of each response.
-At 100 MHz it reads -16.6 dB (GNSS) and -24.3 dB (BLE) against -21.0 and -23.1 dB on the
-transistors, and at 10 GHz -39.2 and -32.0 dB against -24.6 and -21.7 dB (curves at tt), so
+At 100 MHz it reads -17.2 dB (GNSS) and -23.9 dB (BLE) against -26.9 and -26.6 dB on the
+transistors, and at 10 GHz -39.9 and -31.6 dB against -23.8 and -21.8 dB (curves at tt), so
 it is optimistic above the bands. Its S11 follows one series RLC and can be off at the BLE
-band edges, its noise figure holds at the centres only, and its cubic holds the intercept
-at -35 dBm a tone only (see above). Use the transistor benches for blockers far from the bands, for
-strong signals and for stability.
+band edges, its noise figure holds at the centres only, and its cubic holds the intercept at
+-35 dBm a tone only (see above). Use the transistor benches for blockers far from the bands,
+for strong signals and for stability.
 
 Layout
 ------
