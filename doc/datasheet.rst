@@ -7,7 +7,7 @@ high for BLE. The core is an inductively degenerated cascode in nfet_01v8 with a
 cascode and a limiter on its drain, so that it takes 0 dBm at its input. Two bootstrapped
 switched MIM banks retune it, one on the input match and one on the load tank. A follower
 whose sink is driven in antiphase from its own drain feeds a 50 ohm output, and in BLE mode a
-gain step brings the gain near 15 dB. A beta-multiplier bias with its own start-up circuit
+gain step brings the gain near 14.5 dB. A beta-multiplier bias with its own start-up circuit
 sets every current. The IP is built at transistor level on the SKY130 PDK. lna_core, bank_in
 and bank_load are drawn, and the bias, the buffer and band_ctrl are schematic.
 
@@ -379,7 +379,7 @@ Compression and intercept
 The output stage is the follower of the first design with 100 ohm from its drain to vdd. That
 drain drives the sink's gate through a 1 pF MIM, so the sink pulls harder as the follower lets
 go, and the stage delivers about +7 dBm of output intercept at the same 1.5 mA where the
-class-A follower gave -0.2 dBm. The BLE gain step then puts the BLE gain near 15 dB at tt.
+class-A follower gave -0.2 dBm. The BLE gain step then puts the BLE gain at 14.4 dB at tt.
 
 Two tones 25 MHz apart at each centre through the extracted LNA give the intercepts in the
 table above (the model bench's transistor runs at every corner). In BLE mode they read -9.71

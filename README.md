@@ -55,7 +55,7 @@ of `top/package.spice`, which puts 1 nH and 0.1 ohm on each of vdd, vss and rfou
 | vss_rf | the input side, at s | Ls (0.75 nH, Q 8) is its bond wire |
 | vss | bias, buffer, band_ctrl, bank_load's bias and the decoupling | 1 nH, 0.1 ohm |
 | vdd | the tank (Ld 7 nH, Q 8), limiter, follower, bias and band_ctrl's rail | 1 nH, 0.1 ohm |
-| rfout | the output stage, with 180 ohm in series in BLE mode | 1 nH, 0.1 ohm |
+| rfout | the output stage, with 175 ohm in series in BLE mode | 1 nH, 0.1 ohm |
 | band | static band select, low for GNSS, filtered on chip | through 1 kohm in every bench |
 
 ## Results
@@ -155,11 +155,11 @@ make test     # measurement tests, layouts, then signoff run on every configurat
 make layout   # the drawn blocks, into build/layout
 make sim      # the whole LNA at tt in both bands: S21, NF, S11 and power
 make review   # the runs behind the design review table
-make iip3     # two tones and a single tone on the model at every corner, into doc/iip3.rst,
-              # and two tones through the transistors at tt
+make iip3     # two tones and a single tone on the model, and two tones through the
+              # transistors at -40, -35 and -30 dBm a tone, at every corner, into doc/iip3.rst
 make sweep    # S21, S11 and NF of the model from 0.1 to 10 GHz, into doc/sweep.rst
-make large    # compression at tt, and device stress at every corner with both tones in
-              # both modes from -40 to +10 dBm, on the transistors, into doc/large_signal.rst
+make large    # compression at tt, and device pairs and junctions at every corner at 1.89 V
+              # with both tones in both modes from -40 to +10 dBm, into doc/large_signal.rst
 make datasheet  # supply current, power, start-up and band-change time at every corner
 make plots    # the datasheet's PNGs in doc/plots, from the curves bench, the layouts and make iip3
 ```
