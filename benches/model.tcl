@@ -139,15 +139,20 @@ proc tone_sources {} {
     join $lines \n
 }
 
-# Lines that read the amplitude at one frequency of a vector over a window of whole
-# periods, from the sums of v sin(wt) and v cos(wt), and print it under a name
-proc fourier_lines {vector frequency from to name} {
+# Lines that take the sums of v sin(wt) and v cos(wt) at one frequency of a vector over a
+# window of whole periods, as sum_i and sum_q
+proc sum_lines {vector frequency from to} {
     return [list \
         [format "let wave = 6.283185307179586 * %.9g * time" $frequency] \
         "let in_phase = $vector * sin(wave)" \
         "let quadrature = $vector * cos(wave)" \
         [format "meas tran sum_i integ in_phase from=%.9g to=%.9g" $from $to] \
-        [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to] \
+        [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to]]
+}
+
+# The amplitude from those sums, printed under a name
+proc fourier_lines {vector frequency from to name} {
+    return [list {*}[sum_lines $vector $frequency $from $to] \
         [format "let %s = 2 * sqrt(sum_i^2 + sum_q^2) / %.9g" $name [expr {$to - $from}]] \
         "print $name"]
 }
@@ -156,12 +161,7 @@ proc fourier_lines {vector frequency from to name} {
 # NAME_i and NAME_q
 proc phasor_lines {vector frequency from to name} {
     set span [expr {$to - $from}]
-    return [list \
-        [format "let wave = 6.283185307179586 * %.9g * time" $frequency] \
-        "let in_phase = $vector * sin(wave)" \
-        "let quadrature = $vector * cos(wave)" \
-        [format "meas tran sum_i integ in_phase from=%.9g to=%.9g" $from $to] \
-        [format "meas tran sum_q integ quadrature from=%.9g to=%.9g" $from $to] \
+    return [list {*}[sum_lines $vector $frequency $from $to] \
         [format "let %s_i = 2 * sum_i / %.9g" $name $span] \
         [format "let %s_q = 2 * sum_q / %.9g" $name $span] \
         "print ${name}_i ${name}_q"]
