@@ -329,13 +329,13 @@ package, unless it says model.
      - make datasheet, timing
    * - Input 1 dB compression, GNSS mode
      - 
-     - -25.31
+     - -25.58
      - 
      - dBm
      - make large, compression (tt only)
    * - Input 1 dB compression, BLE mode
      - 
-     - -22.52
+     - -21.94
      - 
      - dBm
      - make large, compression (tt only)
@@ -393,7 +393,7 @@ transistors at every corner at -40, -35 and -30 dBm a tone, with the products' s
 the model (doc/iip3.rst).
 
 The input 1 dB compression point of the extracted LNA at tt (``make large``, compression) is
-IP1DB_G dBm in GNSS mode and IP1DB_B dBm in BLE mode. The model's cubic carries the intercept at
+-25.58 dBm in GNSS mode and -21.94 dBm in BLE mode. The model's cubic carries the intercept at
 -35 dBm a tone, and its own compression is optimistic, so compression is taken from the
 transistors only.
 
