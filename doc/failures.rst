@@ -462,3 +462,11 @@ The review's figure of -5.1 dBm without the limiter was read with the tank detun
 with no limiter at all, the BLE products still rise about 3.6 dB a dB and ss_hot reads
 -12.5 dBm at -30 dBm a tone (two_tone, schematic core), so the rest of the bend comes from the
 output stage.
+
+Compression run stopped by the time limit
+-----------------------------------------
+
+``make large`` ran its compression sweep (about 13 minutes of CPU) while the whole sign-off
+run, the stress matrix and the two-tone record shared the 8-core machine, and signoff stopped
+it after its default 30 minutes of wall time with the BLE half unfinished. The compression
+bench now has an hour, and the sweep was run again on its own.

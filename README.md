@@ -189,15 +189,17 @@ designer's slip:
 | source_via3_dropped | a via3 array dropped in bank_in | LVS of bank_in |
 
 The CPU time of one bench at tt, as `signoff sim` with its own start-up and the extraction of
-the drawn blocks, with up to five such runs sharing the 8-core machine, was: sp 22 s, noise 14
-s, stab 43 s (nine pin inductances), bank 7 s, power 41 s, startup 76 s (three ramps, the
-longest 1 ms), main 166 s, bankls 164 s, model 216 s (its block runs, the comparison and two
-tones on the model) and stress 107 s (at ff_cold, its only corner). bankls starts from the
-operating point, main reads its tones sooner and startup takes 4 us steps, which took them
-from 336, 230 and 109 s, and the model's higher sweep powers took it from 160 s. Outside CI,
-`make large` took about 35 minutes of wall time for its 36 stress runs and compression, with
-other runs sharing the 8-core machine. A whole CI run (`.ci/run` in a fresh clone with an
-empty HOME, 8 cores) took 828 s, or 86 minutes of CPU.
+the drawn blocks, with four to six other runs sharing the 8-core machine, was: sp 39 s, noise
+19 s, stab 64 s (nine pin inductances), bank 8 s, power 64 s, startup 92 s (three ramps, the
+longest 1 ms, with the 4 us largest step of the time), main 252 s and bankls 127 s. The model
+bench took 243 s at tt and 301 s at ss_hot (its block runs, two tones through the transistors
+at two levels, the comparison and two tones on the model), and stress about 110 s at each of
+its corners. Those runs are about 1.5 times the earlier figures of the same benches, mostly
+because more runs shared the machine. bankls now reads periods 10 to 20 of its tone, which
+took it from 243 to 127 s for two corners, and startup's 10 us largest step took it from 92 to
+71 s a corner, which pays for the stress row's second corner and its planted faults. Outside
+CI, `make large` took about 45 minutes of wall time for its 36 stress runs, with other runs
+sharing the machine, and its compression run about 13 minutes of CPU. CI_TOTAL
 
 ## Files
 
