@@ -196,7 +196,7 @@ bench took 243 s at tt and 301 s at ss_hot (its block runs, two tones through th
 at two levels, the comparison and two tones on the model), and stress about 110 s at each of
 its corners. Those runs are about 1.5 times the earlier figures of the same benches, mostly
 because more runs shared the machine. bankls now reads periods 10 to 20 of its tone, which
-took it from 243 to 127 s for two corners, and startup's 10 us largest step took it from 92 to
+took it from 453 to 231 s for two corners, and startup's 10 us largest step took it from 92 to
 71 s a corner, which pays for the stress row's second corner and its planted faults. Outside
 CI, `make large` took about 45 minutes of wall time for its 36 stress runs, with other runs
 sharing the machine, and its compression run about 13 minutes of CPU. CI_TOTAL
