@@ -19,7 +19,8 @@ vport4 out_ble 0 dc 0 ac 1 portnum 4 z0 50
 
 .control
 set num_threads=1
-sp lin 401 1e9 3e9 0
+* 5 MHz steps from 1.2 to 2.8 GHz put every band edge and centre on a point
+sp lin 321 1.2e9 2.8e9 0
 
 * gain at each centre
 let s21_gnss = db(s_2_1)

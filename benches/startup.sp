@@ -26,10 +26,10 @@ rload_slow rfout_slow 0 50
 set num_threads=1
 save l.xfast.xls.lcoil#branch l.xmid.xls.lcoil#branch l.xslow.xls.lcoil#branch
 * every node starts at 0 V
-* A 10 us largest step reads the same core currents as 4 us at tt and ss_hot in three
+* A 20 us largest step reads the same core currents as 4 us at tt and ss_hot in under three
 * quarters of the CPU, and 4 us read the same as 1 us within 0.1 uA at tt, since the slow
-* ramp moves the supply by only 18 mV a step.
-tran 50n 1.04m 0 10u uic
+* ramp moves the supply by only 38 mV a step.
+tran 50n 1.04m 0 20u uic
 
 * core current 40 us after each ramp ends, taken in the inductance of Ls (its shunt loss
 * carries under 0.5 %)

@@ -473,9 +473,9 @@ step no longer clamped d, the limiter alone had to hold it.
      - The stress row ran at ff_cold only, but slow parts at 1.89 V read higher, because the
        leading pairs are DC plus the bounce of the rails.
      - low
-     - The stress and junction rows run at ss_hot and ss_cold with 1.89 V, where make large
-       reads the highest pair and the most forward junction, and make large runs every
-       corner at 1.89 V.
+     - The stress row runs at ss_hot and the junction row at ss_cold, both with 1.89 V,
+       where make large reads the highest pair and the most forward junction, and make large
+       runs every corner at 1.89 V.
      - make large at 0 dBm and 1.89 V: worst pair 1.912 V (ss_hot), 1.907 V (tt), 1.906 V
        (ss_cold) and 1.902 V (ff_cold), most forward junction 0.194 V at ss_cold. The CPU of
-       the second corner is paid for by a shorter bankls (README).
+       the junction row's run is paid for by shorter bankls, startup and sp runs (README).

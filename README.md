@@ -92,9 +92,10 @@ the transistors read 1.5 to 1.6 dB under the model at three corners, which the p
 stretch row prints and `signoff/pending` keeps open with the attempts made.
 
 The stress and junction rows are the project's own, unlocked in `signoff/lna.toml`, with
-1.5 nH on each pin. They run at ss_hot and ss_cold with the supply at 1.89 V, because the
-leading pairs are DC plus the bounce of the rails, so slow parts at the highest supply read
-highest. No junction is exempt. `make large` runs the stress bench at every corner at 1.89 V,
+1.5 nH on each pin. The stress row runs at ss_hot and the junction row at ss_cold, both with
+the supply at 1.89 V, where `make large` reads each highest, because the leading pairs are DC
+plus the bounce of the rails, so slow parts at the highest supply read highest. No junction is
+exempt. `make large` runs the stress bench at every corner at 1.89 V,
 in both band modes with both tones from -40 to +10 dBm (doc/large_signal.rst). Every pair
 and junction holds up to 0 dBm at a band centre in its own mode at every corner, and a
 1.575 GHz tone in BLE mode takes M3 to 1.99 V at -5 dBm at ss_cold, so that case is rated
@@ -196,8 +197,11 @@ bench took 243 s at tt and 301 s at ss_hot (its block runs, two tones through th
 at two levels, the comparison and two tones on the model), and stress about 110 s at each of
 its corners. Those runs are about 1.5 times the earlier figures of the same benches, mostly
 because more runs shared the machine. bankls now reads periods 10 to 20 of its tone, which
-took it from 453 to 231 s for two corners, and startup's 10 us largest step took it from 92 to
-71 s a corner, which pays for the stress row's second corner and its planted faults. Outside
+took it from 453 to 231 s for two corners, and startup's 20 us largest step took it from 92 to
+63 s a corner. Together with a shorter sp sweep (1.2 to 2.8 GHz on the same 5 MHz grid, which
+reads every figure the same) and main's tone started at 6 us instead of 10 us (the same gain
+within 0.01 dB at tt and ss_hot), they pay for the junction row's stress run and its planted
+fault. Outside
 CI, `make large` took about 45 minutes of wall time for its 36 stress runs, with other runs
 sharing the machine, and its compression run about 13 minutes of CPU. CI_TOTAL
 
