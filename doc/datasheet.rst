@@ -156,8 +156,8 @@ by input power. A rating is the highest swept power at which every pair holds 1.
 every junction stays within 0.3 V of forward bias, at that power and every lower one, at
 every corner. With 0 dBm at a centre in its own mode the worst pair reads 1.912 V (ss_hot),
 and the leading devices are band_ctrl's inverters and bank_load's lower switch, whose pairs
-are DC plus the bounce of the rails. The project's stress and junction rows in CI take the
-same figures at ss_hot and ss_cold.
+are DC plus the bounce of the rails. The project's stress row in CI takes the same figure at
+ss_hot, and its junction row at ss_cold.
 
 No junction is forward biased by more than 0.22 V up to +10 dBm at any corner, and none by
 more than 0.194 V at 0 dBm (the gain step's lower pfet drain in BLE mode, ss_cold), so no
