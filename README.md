@@ -201,9 +201,8 @@ took it from 453 to 231 s for two corners, and startup's 20 us largest step took
 63 s a corner. Together with a shorter sp sweep (1.2 to 2.8 GHz on the same 5 MHz grid, which
 reads every figure the same) and main's tone started at 6 us instead of 10 us (the same gain
 within 0.01 dB at tt and ss_hot), they pay for the junction row's stress run and its planted
-fault. Outside
-CI, `make large` took about 45 minutes of wall time for its 36 stress runs, with other runs
-sharing the machine, and its compression run about 13 minutes of CPU. A whole CI run
+fault. Outside CI, `make large` took about 45 minutes of wall time for its 36 stress runs, with
+other runs sharing the machine, and its compression run about 13 minutes of CPU. A whole CI run
 (`.ci/run` in a fresh clone with an empty HOME, 8 cores) took 843 s, or 84 minutes of CPU
 (82.2 user and 1.8 system). Before sp, startup and main were shortened and the stress row
 was brought to one corner, a whole run took 93 minutes of CPU.
