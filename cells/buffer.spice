@@ -83,7 +83,7 @@ xrplower gate_load gate_lower vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrplowerdown gate_lower vss vss sky130_fd_pr__res_high_po w=0.35 l=176
 * The upper pfet is wide because its drain is on the quiet middle. The lower one is narrower
 * because d sees its capacitance on lsw in GNSS mode. Together about 160 ohm at ss_cold, so
-* that lsw rises at most 0.18 V over its n-well in BLE mode under 0 dBm.
+* that lsw rises about 0.19 V over its n-well in BLE mode under 0 dBm.
 xpupper middle gate_load vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=16 ad=16.24 as=18.27 pd=116.64 ps=131.22
 xplower lsw gate_lower middle vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 

@@ -26,7 +26,7 @@ xcgate3 gate3 s sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * d limiter
 * A diode-connected pair from d to vdd, one for each direction, so its current stays in the
-* tank loop. It holds d within about 1.1 V of vdd at 0 dBm, where M3 would otherwise pass
+* tank loop. It holds d within about 1.3 V of vdd at 0 dBm, where M3 would otherwise pass
 * 1.95 V. Its p-well sits at s through xrlimiter, so that the body effect lifts both
 * thresholds to about 0.8 V and the drain junctions on d stay reversed by about 1.8 V. On
 * vdd the pair bent at the 0.6 V swing of two -30 dBm BLE tones, and the d junction
