@@ -327,13 +327,13 @@ package, unless it says model.
      - 1.59
      - us
      - make datasheet, timing
-   * - Input 1 dB compression, GNSS mode
+   * - Input 1 dB compression, GNSS mode, first 20 ns of a tone (not a continuous tone)
      - 
      - -25.58
      - 
      - dBm
      - make large, compression (tt only)
-   * - Input 1 dB compression, BLE mode
+   * - Input 1 dB compression, BLE mode, first 20 ns of a tone
      - 
      - -21.94
      - 
@@ -393,9 +393,13 @@ transistors at every corner at -40, -35 and -30 dBm a tone, with the products' s
 the model (doc/iip3.rst).
 
 The input 1 dB compression point of the extracted LNA at tt (``make large``, compression) is
--25.58 dBm in GNSS mode and -21.94 dBm in BLE mode. The model's cubic carries the intercept at
--35 dBm a tone, and its own compression is optimistic, so compression is taken from the
-transistors only.
+-25.58 dBm in GNSS mode and -21.94 dBm in BLE mode, read over the first 20 ns of a tone that
+starts at the operating point. The bench reads the gain over periods 10 to 30 of the tone,
+6 to 19 ns after its onset at 1.575 GHz and 4 to 12 ns at 2.45 GHz. Under a continuous tone
+in GNSS mode the gain recovers as the bias settles, so the LNA compresses at a higher power
+than -25.58 dBm. No bench here reads the gain of either band after that window. The model's
+cubic carries the intercept at -35 dBm a tone, and its own compression is optimistic, so
+compression is taken from the transistors only.
 
 .. image:: plots/two_tone_gnss.png
 .. image:: plots/two_tone_ble.png

@@ -6,7 +6,7 @@ were found and the plan was fixed for each. The landed schematic was then read a
 review in its turn, which found R8 to R14, and the changed plan was reviewed once more, which
 found R15 to R17. The model was reviewed on its own (R18 to R24), the extracted LNA as a
 whole (R25 to R32), and the plan for strong signals, modes, the current budget and the whole
-IP drawn (R33 to R37), and the strong-signal landing (R38 to R41). The tables keep each
+IP drawn (R33 to R37), and the strong-signal landing (R38 to R42). The tables keep each
 finding with the run that now covers it and what that run printed.
 
 Unless a row says otherwise, a figure comes from ``make review`` or ``signoff run
@@ -479,3 +479,9 @@ step no longer clamped d, the limiter alone had to hold it.
      - make large at 0 dBm and 1.89 V: worst pair 1.912 V (ss_hot), 1.907 V (tt), 1.906 V
        (ss_cold) and 1.902 V (ff_cold), most forward junction 0.194 V at ss_cold. The CPU of
        the junction row's run is paid for by shorter bankls, startup and sp runs (README).
+   * - R42
+     - The datasheet's GNSS compression, -25.58 dBm, read as a continuous tone's, but the
+       bench reads it 6 to 19 ns after onset, before the bias settles.
+     - low
+     - The datasheet states the window.
+     - None, because only the datasheet's words changed.
